@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile                     build, benches and sign-off of sunretainsram
+# ----------------------------------------------------------------------------
+CONFIG   := signoff/sunretainsram.toml
+CORNER   ?= tt_27C_0v80
+BENCH    ?= pattern
+PYTHON   ?= python3
+LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+RTL      := rtl/sunretainsram_ctrl.sv
+WRAPPER  := benches/cosim/pattern_wrap.sv
+
+.PHONY: all build sim test pytest signoff generate clean
+
+all: sim
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+build: build/ctrl/sunretainsram_ctrl.spice build/cosim/pattern_reduced.vvp build/cosim/pattern_full.vvp
+
+build/ctrl/sunretainsram_ctrl.json: $(RTL) rtl/synth.tcl
+	mkdir -p build/ctrl
+	LIBERTY=$(LIBERTY) OUT=build/ctrl yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+build/ctrl/sunretainsram_ctrl.spice: build/ctrl/sunretainsram_ctrl.json rtl/ctrl_spice.py
+	$(PYTHON) rtl/ctrl_spice.py $< $@
+
+build/cosim/pattern_reduced.vvp: $(RTL) $(WRAPPER)
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(WRAPPER) $(RTL)
+
+build/cosim/pattern_full.vvp: $(RTL) $(WRAPPER)
+	mkdir -p build/cosim
+	iverilog -g2012 -DFULL_ARRAY -o $@ $(WRAPPER) $(RTL)
+
+# generated netlists and stimulus, committed beside their scripts
+generate:
+	$(PYTHON) cells/gen_levels.py
+	$(PYTHON) benches/pattern_gen.py
+	$(PYTHON) benches/macro_gen.py
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+# one bench at one corner while designing: make sim BENCH=pattern CORNER=ss_0C_0v80
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

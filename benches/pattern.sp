@@ -1,0 +1,12 @@
+sunretainsram pattern: calibration, checkerboard, inverse and next-cycle reads, reduced array
+* ----------------------------------------------------------------------------
+* pattern.sp                   reduced array with the controller in d_cosim
+* ----------------------------------------------------------------------------
+.include ../cells/sunretainsram_core.sp
+.include ../cells/sram_column.sp
+.include ../cells/array_reduced.sp
+.include pattern_rig.inc
+.include pattern_stimulus.inc
+
+.model wrap d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pattern_reduced.vvp"]
+.end

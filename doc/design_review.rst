@@ -1,0 +1,160 @@
+=====================================
+sunretainsram design review findings
+=====================================
+
+The architecture was reviewed before any circuit existed, and again later
+against its operating sequences. Each finding below was worked as a concrete
+failing case. The table gives the case, its severity, the fix taken and the
+run or test that covers it today. A run named as covering a finding runs in
+continuous integration unless it says otherwise.
+
+1. First review
+===============
+
+The first review found nine faults in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss 0 C a delay chain started from the predecoder fires sense
+       enable about 20 ns before the read wordline falls, so every code
+       senses an unsplit bitline and calibration fails.
+     - blocks the specification
+     - Decode settles in the setup window. rde switches one shared nfet
+       footer under the wordline pull-downs and a replica row; the delay
+       chain starts from the replica's far end.
+     - pattern errors and split at every corner; replica_delay bench (delay
+       and split against code at tt)
+   * - R2
+     - With code 0 at 25 mV and 15 mV steps, code 1 gives 40 mV before the
+       wordline bounce, about 24 mV after it.
+     - blocks bitline_split
+     - Split budget of 35 mV at code 0 and 20 to 25 mV a step, with the
+       bounce carried by a replica of 16 read currents.
+     - pattern split_mv at every corner; the model comparison is not built
+       yet and stands in the pending list
+   * - R3
+     - Clock to dout at ss 0 C takes 9.5 gate stages plus bitline and
+       sense amp, 55 to 78 ns, and an hd clock buffer adds a 60 ns ramp.
+     - blocks read_access
+     - Decode in the setup window, two stages from clk to the footer, the
+       StrongARM sets the output latch directly. Pins are driven from plain
+       nfet_01v8/pfet_01v8 inverters.
+     - pattern access_ns at ss 0 C, from the address pin
+   * - R4
+     - At sf 0 C an hd pull-up needs about 250 ns per edge, so a 1 MHz
+       calibration clock does not close, and neither zero-delay RTL nor the
+       1.28 V flow sees it.
+     - blocks calibration in silicon
+     - dout is registered in the controller before the compare; the
+       calibration clock is to be set from a transistor run of the
+       synthesised controller.
+     - standby carries the controller as kit transistors at ff 70 C; the
+       controller timing bench at ss and sf 0 C is not built yet and is in
+       the pending list
+   * - R5
+     - In a reduced array fifteen sense amps see no cell, hang metastable,
+       and the access measure finds no crossing.
+     - blocks read_access and split
+     - Every load cell carries its read nfets with gates tied to the
+       checkerboard value, so every wordline draws 16 read currents. Access
+       is measured on far-row reads in which every bit changes, and a bit
+       that does not cross fails the measure.
+     - pattern access_ns and errors at every corner; the measure test
+       ``test_access_fails_when_a_bit_does_not_cross``
+   * - R6
+     - A standby bench that starts from the operating point leaves every
+       symmetric cell at its trip point, about 130 uA of crowbar current.
+     - blocks standby_leakage
+     - Storage nodes are set from the checkerboard with .ic, and the figure
+       fails unless every storage node ends within 50 mV of its rail.
+     - standby at ff 70 C, supply at tt; ``test_macro_measures``
+   * - R7
+     - A pull-up made long for write at fs 70 C restores the rising node in
+       275 to 700 ns at sf 0 C, too late for a read in the next cycle.
+     - blocks ordinary use
+     - Wide access fingers at L 0.25 and a 1.0/0.23 pull-up: restore in
+       37 ns nominal, 83 ns worst of 30 samples at sf 0 C. The pattern bench
+       reads the far row in the cycle after writing it, at 5 MHz.
+     - cell_margins restore_ns (own row, 100 ns at sf 0 C); pattern errors
+       at every corner
+   * - R8
+     - Taking the nfet off current equal to the pfet's gives 0.45 uA in the
+       array and 0.7 uA in the wordline pull-downs.
+     - does not hold
+     - None needed. An off nfet_01v8 leaks 1.9 pA at ff 70 C, 300 times
+       less; the shared footer also makes each idle pull-down a stack of two.
+     - standby at ff 70 C, with the controller as kit transistors
+   * - R9
+     - The benches' own figures add to 125 CPU minutes, and calibrating in
+       the standby and supply benches brings it to 215.
+     - blocks landing
+     - cal_bypass and code_in keep the contents, so standby and supply start
+       from a code; faults go on short benches only.
+     - CPU of each bench and the CI wall time in the CPU record
+
+2. Second review
+================
+
+The second review read the plan and the specification for sequences that
+the benches would not show. Each case was checked against the design as
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At sf 0 C the bitline reaches VSS before sense enable; read devices
+       of idle rows then conduct backwards and drag their read wordlines,
+       which discharge the other bitline of columns holding the opposite
+       value. A checkerboard hides it.
+     - blocks errors at sf 0 C
+     - Idle read wordlines are held by a pull-up pfet gated by the row
+       select, not by a weak keeper. The pattern bench reads the far row as
+       0xFFFF, 0x0000, 0x00FF and 0xFF00 over idle rows that hold the
+       checkerboard, at every corner.
+     - pattern errors at every corner
+   * - S2
+     - Input latches that reopen when clk falls let a new address reach the
+       row select while a self-timed write pulse still runs.
+     - corrupts a word
+     - The latch enable is the NOR of clk, rde and wde, so the latches open
+       only when clk and both pulses are low.
+     - pattern user accesses at 5 MHz at every corner
+   * - S3
+     - A slow controller clock tree registers dout after the next read has
+       moved it, so every code fails.
+     - blocks calibration in silicon
+     - The controller issues a read only on every other edge, and registers
+       dout on an edge at which ce is low.
+     - ``test_controller_cycles``; the routed controller against the macro's
+       dout timing is not built yet and is in the pending list
+   * - S4
+     - A next-cycle read after write at 1 MHz leaves 900 ns for the restore,
+       so a slow cell passes.
+     - hides R7
+     - User accesses after calibration run at 5 MHz; cell_margins measures
+       the restore time with mismatch.
+     - cell_margins restore_ns, 30 samples at sf 0 C; pattern at every corner
+   * - S5
+     - cal_bypass sampled at a clocked edge after an asynchronous release can
+       be missed, and the checkerboard then overwrites retained contents.
+     - loses retained data
+     - rst_n releases through a two-flop synchroniser, and cal_bypass and
+       code_in are sampled on the first controller edge after it. Both must
+       be stable from before rst_n rises until ready.
+     - the controller bench with a release near the edge is not built yet
+       and is in the pending list

@@ -1,0 +1,220 @@
+// ----------------------------------------------------------------------------
+// sunretainsram_ctrl.sv        start-up calibration and port control
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module sunretainsram_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cal_bypass,
+    input  logic [2:0]  code_in,
+    input  logic [15:0] dout,
+    output logic        ready,
+    output logic        cal_fail,
+    output logic [2:0]  code,
+    output logic        cal_sel,
+    output logic        cal_ce,
+    output logic        cal_we,
+    output logic [3:0]  cal_addr,
+    output logic [15:0] cal_din
+);
+
+    // -------------------------------------------------------------------------
+    // Sequence lengths
+    // -------------------------------------------------------------------------
+    localparam int WORDS       = 16;
+    localparam int PROBES      = 4;
+    // A read is issued on even steps only; the odd step after it registers
+    // dout with no access firing on that edge. Three steps drain the pipe.
+    localparam int READ_STEPS  = 2 * WORDS + 3;
+    localparam int WRITE_STEPS = WORDS + 1;
+
+    typedef enum logic [2:0] {
+        START,
+        WRITE,
+        SEARCH,
+        VERIFY,
+        DONE
+    } state_t;
+
+    // -------------------------------------------------------------------------
+    // Reset release synchroniser
+    // -------------------------------------------------------------------------
+    // rst_n asserts at once and releases two clk edges later, so every flop
+    // leaves reset in the same cycle whatever the release's phase.
+    logic [1:0] release_sync;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) release_sync <= 2'b00;
+        else        release_sync <= {release_sync[0], 1'b1};
+
+    logic run_n;
+    assign run_n = release_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+    // The enable is latched while clk is low, so the gated clock has no glitch.
+    // After ready the controller sleeps until the next reset.
+    logic clock_enable, enable_latched, gclk;
+
+    assign clock_enable = !ready;
+
+    always_latch
+        if (!clk) enable_latched = clock_enable;
+
+    assign gclk = clk & enable_latched;
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+    state_t      state;
+    logic [5:0]  step;
+    logic [2:0]  probe;
+    logic [3:0]  low, high;
+    logic [15:0] dout_q, expected_q;
+    logic        compare_valid, error_seen;
+
+    function automatic logic [15:0] checkerboard(input logic [3:0] word);
+        return word[0] ? 16'hAAAA : 16'h5555;
+    endfunction
+
+    logic [3:0] middle;
+    assign middle = (low + high) >> 1;
+
+    logic last_step;
+    always_comb
+        case (state)
+            WRITE:          last_step = (step == WRITE_STEPS - 1);
+            SEARCH, VERIFY: last_step = (step == READ_STEPS - 1);
+            default:        last_step = 1'b1;
+        endcase
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+    always_ff @(posedge gclk or negedge run_n)
+        if (!run_n) begin
+            state    <= START;
+            step     <= '0;
+            probe    <= '0;
+            low      <= 4'd0;
+            high     <= 4'd8;
+            code     <= 3'd0;
+            ready    <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            step <= last_step ? '0 : step + 6'd1;
+
+            case (state)
+                START:
+                    if (cal_bypass) begin
+                        code  <= code_in;
+                        state <= DONE;
+                    end else begin
+                        state <= WRITE;
+                    end
+
+                WRITE:
+                    if (last_step) begin
+                        state <= SEARCH;
+                        code  <= middle[2:0];
+                    end
+
+                SEARCH:
+                    if (last_step) begin
+                        // Narrow the interval that holds the first passing code.
+                        // A probe with nothing left to narrow still runs, so the
+                        // search always takes four probes.
+                        logic [3:0] next_low, next_high, next_middle;
+                        next_low  = low;
+                        next_high = high;
+                        if (low != high) begin
+                            if (error_seen) next_low  = middle + 4'd1;
+                            else            next_high = middle;
+                        end
+                        next_middle = (next_low + next_high) >> 1;
+                        low   <= next_low;
+                        high  <= next_high;
+                        probe <= probe + 3'd1;
+                        if (probe == PROBES - 1) begin
+                            // one code of margin, saturating at 7
+                            code  <= (next_low >= 4'd7) ? 3'd7 : next_low[2:0] + 3'd1;
+                            state <= VERIFY;
+                        end else begin
+                            code <= (next_middle > 4'd7) ? 3'd7 : next_middle[2:0];
+                        end
+                    end
+
+                VERIFY:
+                    if (last_step) begin
+                        cal_fail <= error_seen;
+                        state    <= DONE;
+                    end
+
+                DONE:
+                    ready <= 1'b1;
+
+                default:
+                    state <= START;
+            endcase
+        end
+
+    // -------------------------------------------------------------------------
+    // Read compare pipeline
+    // -------------------------------------------------------------------------
+    // dout is registered on the odd step after each read and compared one
+    // step later, so the compare has a cycle of its own.
+    logic reading;
+    assign reading = (state == SEARCH) || (state == VERIFY);
+
+    always_ff @(posedge gclk or negedge run_n)
+        if (!run_n) begin
+            dout_q        <= '0;
+            expected_q    <= '0;
+            compare_valid <= 1'b0;
+            error_seen    <= 1'b0;
+        end else begin
+            compare_valid <= 1'b0;
+            if (reading && step[0] && step < 6'(2 * WORDS)) begin
+                dout_q        <= dout;
+                expected_q    <= checkerboard(step[4:1]);
+                compare_valid <= 1'b1;
+            end
+
+            if (reading && last_step)
+                error_seen <= 1'b0;
+            else if (compare_valid && dout_q != expected_q)
+                error_seen <= 1'b1;
+        end
+
+    // -------------------------------------------------------------------------
+    // Port mux commands
+    // -------------------------------------------------------------------------
+    always_comb begin
+        cal_sel  = !ready;
+        cal_ce   = 1'b0;
+        cal_we   = 1'b0;
+        cal_addr = 4'd0;
+        cal_din  = 16'h0000;
+
+        case (state)
+            WRITE:
+                if (step < 6'(WORDS)) begin
+                    cal_ce   = 1'b1;
+                    cal_we   = 1'b1;
+                    cal_addr = step[3:0];
+                    cal_din  = checkerboard(step[3:0]);
+                end
+
+            SEARCH, VERIFY:
+                if (!step[0] && step < 6'(2 * WORDS)) begin
+                    cal_ce   = 1'b1;
+                    cal_addr = step[4:1];
+                end
+
+            default: ;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# test_generated.py            committed outputs equal their generators'
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import gen_levels
+import macro_gen
+import pattern_gen
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_levels_match_script():
+    outputs = {
+        "sram_column.sp": gen_levels.column(),
+        "array_full.sp": gen_levels.array(reduced=False),
+        "array_reduced.sp": gen_levels.array(reduced=True),
+        "sunretainsram_core.sp": gen_levels.core(),
+        "sunretainsram.sp": gen_levels.top(),
+    }
+    for name, lines in outputs.items():
+        assert (ROOT / "cells" / name).read_text() == "\n".join(lines) + "\n", name
+
+
+def test_pattern_stimulus_matches_script():
+    for full in (False, True):
+        name, text = pattern_gen.stimulus(full)
+        assert (ROOT / "benches" / name).read_text() == text, name
+
+
+def test_macro_stimulus_matches_script():
+    for name, text in (("standby_stimulus.inc", macro_gen.standby()), ("supply_stimulus.inc", macro_gen.supply())):
+        assert (ROOT / "benches" / name).read_text() == text, name
