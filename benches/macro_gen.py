@@ -28,6 +28,7 @@ RESET_RELEASE = 0.3e-6
 CAL_PERIOD = 1000e-9
 BYPASS_EDGES = 6          # synchroniser, start, done and spare
 MAX_STEP = 100e-9
+SAMPLE_BEFORE_END = 10e-9  # a sample at the very end lies outside the run
 
 HERE = Path(__file__).resolve().parent
 CELL = "xmacro.xcore.xarray.xcell_{row}_{column}.{node}"
@@ -111,8 +112,8 @@ def standby():
     lines += initial_states()
     lines.append("* measures")
     lines.append(f".meas tran supply_a avg i(vvdd) from={settle * 1e9:.3f}n to={end * 1e9:.3f}n")
-    lines.append(f".meas tran ready_v find v(ready) at={end * 1e9:.3f}n")
-    lines += rail_check(end)
+    lines.append(f".meas tran ready_v find v(ready) at={(end - SAMPLE_BEFORE_END) * 1e9:.3f}n")
+    lines += rail_check(end - SAMPLE_BEFORE_END)
     # a cell that lost its state makes the figure fail, not pass
     lines.append(".meas tran leakage_ua param='(rail_misses == 0 && ready_v > vdd/2) ? -1e6*supply_a : 1e6'")
     lines.append(f".tran 10n {end * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n uic")
@@ -173,7 +174,7 @@ def supply():
         chain = name
     lines.append(f".meas tran ready_v find v(ready) at={edges[0] * 1e9:.3f}n")
     lines.append(f".meas tran errors param='{chain} + (ready_v < vdd/2)'")
-    lines += rail_check(edges[-1])
+    lines += rail_check(edges[-1] + USER_PERIOD - SAMPLE_BEFORE_END)
     # a cell that lost its state makes the figure fail, not pass
     lines.append(".meas tran current_ua param='rail_misses == 0 ? -1e6*supply_a : 1e6'")
     lines.append(f".tran 10n {(edges[-1] + USER_PERIOD) * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n uic")

@@ -10,8 +10,8 @@ committed beside this script and carries a generated banner.
 Calibration runs at 1 MHz. rst_n is held low across two clk edges, because
 the controller's flops are reset asynchronously and its reset must meet a
 clock edge in a zero-delay simulation too. The controller raises ready on the
-196th clk edge after rst_n rises (two synchroniser edges, the start, 17 write steps, four
-probes and the verifying read of 35 steps each, and the done step). The user
+111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
+steps, four probes and the verifying read of 18 steps each, and the done step). The user
 accesses then run at 5 MHz with the address and data one setup time ahead of
 each edge.
 """
@@ -30,7 +30,7 @@ EDGE = 0.5e-9
 FIRST_EDGE = 0.5e-6
 RESET_EDGES = 2           # rst_n is low across two clk edges, as the datasheet asks
 RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * 1000e-9
-READY_EDGE = 196          # edges after the reset release, counted from 1
+READY_EDGE = 111          # edges after the reset release, counted from 1
 CAL_EDGES = RESET_EDGES + READY_EDGE + 1
 IDLE_AFTER = 2
 TIME_STEP = 10e-9
@@ -199,6 +199,8 @@ def measures(commands, user, full):
 
 
 def footer(end, reads):
+    # a sample at the very end lies outside the run
+    end -= 10e-9
     lines = []
     for name in ("err", "chk", "early"):
         for bit in range(8):

@@ -78,16 +78,16 @@ XMN29 wde    wq1    vss    vss  sky130_fd_pr__nfet_01v8 w=8.00  l=0.15 ad=2.320 
 * write timer
 XMP30 timer  wde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26 $ precharge between writes
 XMN30 timer  wde    t1     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42
-XMN31 t1     vdd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=2.00 ad=0.122  as=0.122  pd=1.42  ps=1.42 $ long channel sets the wle width
+XMN31 t1     vdd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=3.00 ad=0.122  as=0.122  pd=1.42  ps=1.42 $ long channel sets the wle width, wwl at vdd for 10 ns at tt
 XMC1  vss    timer  vss    vss  sky130_fd_pr__nfet_01v8 w=1.00  l=2.00 ad=0.290  as=0.290  pd=2.58  ps=2.58 $ timer load
 
 * wle, inside wde
 XMP31 wle_b  wde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
 XMP32 wle_b  timer  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMN32 wle_b  wde    t2     vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMN33 t2     timer  vss    vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMP33 wle    wle_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.00  l=0.15 ad=1.740  as=1.740  pd=12.58 ps=12.58 $ 16 row inputs and wire
-XMN34 wle    wle_b  vss    vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
+XMN32 wle_b  wde    t2     vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58 $ drives the wider wle stage
+XMN33 t2     timer  vss    vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
+XMP33 wle    wle_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=10.00 l=0.15 ad=2.900  as=2.900  pd=20.58 ps=20.58 $ 16 row inputs and wire, 60 fF
+XMN34 wle    wle_b  vss    vss  sky130_fd_pr__nfet_01v8 w=3.00  l=0.15 ad=0.870  as=0.870  pd=6.58  ps=6.58
 
 * write end, after wle has fallen
 XMP34 wd1    timer  vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58

@@ -138,8 +138,9 @@ built.
      - A slow controller clock tree registers dout after the next read has
        moved it, so every code fails.
      - blocks calibration in silicon
-     - The controller issues a read only on every other edge, and registers
-       dout on an edge at which ce is low.
+     - The controller registers dout on the falling edge of the cycle in
+       which its read fired, half a cycle before the next read can move it,
+       and compares it on the following rising edge.
      - ``test_controller_cycles``; the routed controller against the macro's
        dout timing is not built yet and is in the pending list
    * - S4

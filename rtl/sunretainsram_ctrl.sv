@@ -24,9 +24,10 @@ module sunretainsram_ctrl (
     // -------------------------------------------------------------------------
     localparam int WORDS       = 16;
     localparam int PROBES      = 4;
-    // A read is issued on even steps only; the odd step after it registers
-    // dout with no access firing on that edge. Three steps drain the pipe.
-    localparam int READ_STEPS  = 2 * WORDS + 3;
+    // A read fires on every edge. dout is registered on the falling edge of
+    // the cycle in which it fired, so no read moves dout on the edge that
+    // registers it. Two steps drain the pipe.
+    localparam int READ_STEPS  = WORDS + 2;
     localparam int WRITE_STEPS = WORDS + 1;
 
     typedef enum logic [2:0] {
@@ -163,58 +164,95 @@ module sunretainsram_ctrl (
     // -------------------------------------------------------------------------
     // Read compare pipeline
     // -------------------------------------------------------------------------
-    // dout is registered on the odd step after each read and compared one
-    // step later, so the compare has a cycle of its own.
-    logic reading;
+    // A read presented in one step fires on the next rising edge. Its dout is
+    // registered half a cycle later and compared on the rising edge after
+    // that, so the compare has a cycle of its own.
+    logic        reading, read_fired;
+    logic [15:0] fired_expected;
+
     assign reading = (state == SEARCH) || (state == VERIFY);
 
     always_ff @(posedge gclk or negedge run_n)
         if (!run_n) begin
+            read_fired     <= 1'b0;
+            fired_expected <= '0;
+        end else begin
+            read_fired     <= cal_ce && !cal_we;
+            fired_expected <= checkerboard(cal_addr);
+        end
+
+    always_ff @(negedge gclk or negedge run_n)
+        if (!run_n) begin
             dout_q        <= '0;
             expected_q    <= '0;
             compare_valid <= 1'b0;
-            error_seen    <= 1'b0;
         end else begin
-            compare_valid <= 1'b0;
-            if (reading && step[0] && step < 6'(2 * WORDS)) begin
-                dout_q        <= dout;
-                expected_q    <= checkerboard(step[4:1]);
-                compare_valid <= 1'b1;
+            compare_valid <= read_fired;
+            if (read_fired) begin
+                dout_q     <= dout;
+                expected_q <= fired_expected;
             end
-
-            if (reading && last_step)
-                error_seen <= 1'b0;
-            else if (compare_valid && dout_q != expected_q)
-                error_seen <= 1'b1;
         end
+
+    always_ff @(posedge gclk or negedge run_n)
+        if (!run_n)
+            error_seen <= 1'b0;
+        else if (reading && last_step)
+            error_seen <= 1'b0;
+        else if (compare_valid && dout_q != expected_q)
+            error_seen <= 1'b1;
 
     // -------------------------------------------------------------------------
     // Port mux commands
     // -------------------------------------------------------------------------
+    // Commands change on the falling edge, half a cycle away from the rising
+    // edge on which the input latches close, so the latches have a half cycle
+    // of hold margin whatever the controller's clock delay.
+    logic        next_ce, next_we;
+    logic [3:0]  next_addr;
+    logic [15:0] next_din;
+
     always_comb begin
-        cal_sel  = !ready;
-        cal_ce   = 1'b0;
-        cal_we   = 1'b0;
-        cal_addr = 4'd0;
-        cal_din  = 16'h0000;
+        next_ce   = 1'b0;
+        next_we   = 1'b0;
+        next_addr = 4'd0;
+        next_din  = 16'h0000;
 
         case (state)
             WRITE:
                 if (step < 6'(WORDS)) begin
-                    cal_ce   = 1'b1;
-                    cal_we   = 1'b1;
-                    cal_addr = step[3:0];
-                    cal_din  = checkerboard(step[3:0]);
+                    next_ce   = 1'b1;
+                    next_we   = 1'b1;
+                    next_addr = step[3:0];
+                    next_din  = checkerboard(step[3:0]);
                 end
 
             SEARCH, VERIFY:
-                if (!step[0] && step < 6'(2 * WORDS)) begin
-                    cal_ce   = 1'b1;
-                    cal_addr = step[4:1];
+                if (step < 6'(WORDS)) begin
+                    next_ce   = 1'b1;
+                    next_addr = step[3:0];
                 end
 
             default: ;
         endcase
     end
+
+    always_ff @(negedge gclk or negedge run_n)
+        if (!run_n) begin
+            cal_ce   <= 1'b0;
+            cal_we   <= 1'b0;
+            cal_addr <= 4'd0;
+            cal_din  <= 16'h0000;
+        end else begin
+            cal_ce   <= next_ce;
+            cal_we   <= next_we;
+            cal_addr <= next_addr;
+            cal_din  <= next_din;
+        end
+
+    // The port returns to the user on the falling edge after ready rises.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) cal_sel <= 1'b1;
+        else        cal_sel <= !ready;
 
 endmodule

@@ -1,0 +1,96 @@
+# sunretainsram
+
+sunretainsram is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on domain of a
+power-management IC in SKY130. It keeps the sequencer's state on the retention rail from 0.8 to
+1.0 V over 0 to 70 C. The array uses the differential read-decoupled 8T cell: a 6T core written
+through its access nfets, and two nfet_01v8 read devices whose gates are the storage nodes, whose
+drains are the read bitlines and whose sources are the row's read wordline. A read never loads the
+storage nodes, so the read margin equals the hold margin while sensing stays differential. A
+start-up controller writes a checkerboard and searches for the shortest sense delay code that
+reads it, then adds one code of margin.
+
+## 1. Block diagram
+
+The figure below shows one access through the macro.
+
+```
+ clk rst_n ce we addr din cal_bypass code_in        dout[15:0] ready cal_fail code[2:0]
+  |    |    |  |   |   |      |         |               ^        ^      ^        ^
+  |    |    v  v   v   v      |         |               |        |      |        |
+  |    |  +---------------------+  cal_*  +-------------------------------------+
+  |    |  | input_latch x22,    |<--------| sunretainsram_ctrl (hd cells)       |
+  |    |  | port mux            |  code   | reset sync, calibration, bypass     |
+  |    |  +---------------------+ ------> +-------------------------------------+
+  |    +------------------------------------------^                ^ dout
+  v          |            |          |                             |
+ pulse_gen  predecoder x2, row_driver x16    write_driver x16 --WBL/WBLB--+
+  | rde ---> rwl_footer (shared) ---RWL, WWL---> 16x16 sram8t_cell        |
+  | rde ---> replica_row -> delay_chain -> sae      | RBL/RBLB            |
+  |                                            |    v                    |
+  +--- precharge off, latch enable             +-> sense_amp x16 -> dout_latch x16
+```
+
+## 2. Results
+
+The table gives every row of the specification with the figure that the named run produced.
+Each figure comes from the schematic with estimated wire loads: no block is drawn yet, so none
+is extracted. Rows that are not met, or not built, stand in `signoff/pending` with their reason.
+
+RESULTS_TABLE
+
+## 3. Use
+
+The macro's ports are listed below. Commands are sampled on the rising edge of clk.
+
+| Port | Dir | Bits | Function |
+|------|-----|------|----------|
+| clk | in | 1 | clock; the rising edge fires the access |
+| rst_n | in | 1 | asynchronous reset, low for at least two clk edges; its release starts calibration or the bypass |
+| cal_bypass | in | 1 | 1 loads code_in and keeps the contents; stable from before rst_n rises until ready |
+| code_in | in | 3 | delay code loaded by the bypass; stable as cal_bypass |
+| ce | in | 1 | access in this cycle |
+| we | in | 1 | 1 writes din, 0 reads |
+| addr | in | 4 | word address, set up before clk rises |
+| din | in | 16 | write data |
+| dout | out | 16 | read data, held until the next read |
+| ready | out | 1 | calibration or bypass finished; commands before it are ignored |
+| cal_fail | out | 1 | no code read the checkerboard without error |
+| code | out | 3 | delay code in use |
+| VDD, VSS | supply | | retention rail and ground |
+
+The input latches are transparent while clk is low and no read or write pulse runs. Address and
+data must be set up 25 ns before clk rises (the setup used by every bench). Calibration runs 111 clk cycles
+after the reset release and overwrites the array; a warm start that must keep the contents releases rst_n
+with cal_bypass high and the saved code on code_in.
+
+## 4. Set-up and tests
+
+Two commands set everything up and run it on a fresh machine of this project's kind, with the
+kit under `$PDK_ROOT`:
+
+    make        # synthesise the controller, build the co-simulation and run the pattern bench at tt
+    make test   # pytest, then signoff run on every configuration in signoff/ (this is CI)
+
+`bash .ci/run` installs the packages that the tests use and then runs `make test`.
+
+The sign-off command `signoff` is a tool that this project needs; it is installed on the
+project's machines and is not part of this repository. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, `signoff/pending`, which CI prints.
+
+Other targets: `make sim BENCH=cell_margins CORNER=ss_0C_0v80` runs one bench at one corner, and
+`make generate` rewrites the generated netlists and stimulus from their scripts.
+
+## 5. Repository
+
+| Folder | Contents |
+|--------|----------|
+| cells | one leaf subcircuit a file, hand-written; `gen_levels.py` and the levels it writes (column, arrays, core, top) |
+| rtl | the controller, its synthesis script and the writer of its kit-cell netlist |
+| benches | ngspice decks, their stimulus generators and generated stimulus, the co-simulation wrapper |
+| signoff | the sign-off configuration, the copy of the locked limits, the pending list |
+| tests | pytest of the project's scripts and measures, and a controller cycle bench |
+| doc | design review table, CPU record, design failure notes |
+
+Tools used from the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with
+read_slang, the SKY130 kit (sky130A), and `signoff`. Python packages: pytest.
