@@ -5,6 +5,9 @@ CONFIG   := signoff/sunretainsram.toml
 CORNER   ?= tt_27C_0v80
 BENCH    ?= pattern
 PYTHON   ?= python3
+# A whole-macro run takes up to 5.8 GB and a pattern run 2.1 GB, so at most
+# five runs go at once to stay inside 24 GB.
+JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && echo 5 || echo $$n)
 LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 RTL      := rtl/sunretainsram_ctrl.sv
@@ -51,7 +54,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test: pytest signoff
 

@@ -38,8 +38,10 @@ The first review found nine faults in the plan.
      - blocks bitline_split
      - Split budget of 35 mV at code 0 and 20 to 25 mV a step, with the
        bounce carried by a replica of 16 read currents.
-     - pattern split_mv at every corner; the model comparison is not built
-       yet and stands in the pending list
+     - pattern split_mv at every corner; replica_delay gives 456 mV at code 0
+       and 19 to 24 mV a step at tt, so the fixed part of the delay is ten
+       times its budget (a delay chain failure note); the model comparison
+       is not built yet and stands in the pending list
    * - R3
      - Clock to dout at ss 0 C takes 9.5 gate stages plus bitline and
        sense amp, 55 to 78 ns, and an hd clock buffer adds a 60 ns ramp.
@@ -47,7 +49,8 @@ The first review found nine faults in the plan.
      - Decode in the setup window, two stages from clk to the footer, the
        StrongARM sets the output latch directly. Pins are driven from plain
        nfet_01v8/pfet_01v8 inverters.
-     - pattern access_ns at ss 0 C, from the address pin
+     - pattern access_ns at ss 0 C, from the address pin; not yet measured
+       there, since reads stop after the 5 MHz user writes (pending list)
    * - R4
      - At sf 0 C an hd pull-up needs about 250 ns per edge, so a 1 MHz
        calibration clock does not close, and neither zero-delay RTL nor the
@@ -126,14 +129,17 @@ built.
        select, not by a weak keeper. The pattern bench reads the far row as
        0xFFFF, 0x0000, 0x00FF and 0xFF00 over idle rows that hold the
        checkerboard, at every corner.
-     - pattern errors at every corner
+     - pattern errors at every corner; met at tt and ff 70 C; at sf 0 C the
+       run fails calibration before the mixed words, so the case stays open
+       in the pending list
    * - S2
      - Input latches that reopen when clk falls let a new address reach the
        row select while a self-timed write pulse still runs.
      - corrupts a word
      - The latch enable is the NOR of clk, rde and wde, so the latches open
        only when clk and both pulses are low.
-     - pattern user accesses at 5 MHz at every corner
+     - pattern user accesses at 5 MHz at every corner; at ss 0 C the write
+       pulse now outlasts the 5 MHz cycle, which the pending list carries
    * - S3
      - A slow controller clock tree registers dout after the next read has
        moved it, so every code fails.

@@ -36,7 +36,40 @@ The table gives every row of the specification with the figure that the named ru
 Each figure comes from the schematic with estimated wire loads: no block is drawn yet, so none
 is extracted. Rows that are not met, or not built, stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+All figures come from the first full sign-off run (`bash .ci/run` on a clean clone), except
+standby, which that run lost to memory and which is taken from `signoff sim ... standby
+--corner ff_70C_0v80` of the same netlists.
+
+| Row | Limit | Figure | Corner | Bench | Status |
+|-----|-------|--------|--------|-------|--------|
+| hold_snm, mean - 3 sigma | >= 150 mV | 226 mV | sf_0C_0v80, 30 samples | cell_margins | met, schematic cell |
+| read_snm, mean - 3 sigma | >= 150 mV | 226 mV | sf_0C_0v80, 30 samples | cell_margins | met, schematic cell |
+| write_margin, mean - 3 sigma | >= 120 mV | 161 mV | fs_70C_0v80, 30 samples | cell_margins | met, schematic cell |
+| pattern_errors | 0 | 0 at tt, ff, fs; 72 at ss; 65 at sf | all five | pattern | pending |
+| pattern_mismatch | 0 | 0 in both samples | tt_27C_0v80 | pattern | met |
+| bitline_split | >= 40 mV | 496 (tt), 395 (ff), 221 (fs), -794 (sf), none (ss) | all five | pattern | pending |
+| read_access | <= 60 ns | not measured (46.9 ns at tt) | ss_0C_0v80 | pattern | pending |
+| full_array_errors | 0 | 0 | tt_27C_0v80 | full_array | met |
+| standby_leakage | <= 1.5 uA | 0.838 uA | ff_70C_0v80 | standby | met |
+| supply_current | <= 8 uA | 19.0 uA | tt_27C_0v80 | supply | pending |
+| model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
+| low_supply (stretch) | 0 | 62 errors | tt_27C_0v80, 0.7 V | pattern | printed only |
+| controller and flow rows | | not built | | | pending |
+
+The project's own rows are listed below.
+
+| Row | Limit | Figure | Corner | Bench | Status |
+|-----|-------|--------|--------|-------|--------|
+| cell_restore | <= 100 ns | 83 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met |
+| column_read_errors | 0 | 0 | all five | column_read | met |
+| column_latch_errors | 0 | 0 | all five | column_read | met |
+| write_pulse_nested | >= 1 | no write pulse at ss and sf | all five | replica_delay | pending |
+
+Every figure is from the schematic with estimated wire loads. The calibrated code was 1 at every
+corner that calibrated. The replica_delay bench at tt gives 6.5 to 7.9 ns from rde to sae and a
+split of 456 to 598 mV over codes 0 to 7 (plot below), far above the plan's 35 mV at code 0.
+
+![delay and split against code](doc/plots/replica_delay_tt.png)
 
 ## 3. Use
 
