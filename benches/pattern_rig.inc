@@ -55,7 +55,7 @@ xcore clk ce we a0 a1 a2 a3
 + cal_din8 cal_din9 cal_din10 cal_din11 cal_din12 cal_din13 cal_din14 cal_din15
 + code0 code1 code2
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ vdd 0 sunretainsram_core
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 sunretainsram_core
 
 * dout loads: one kit buffer input each
 xload0 dout0 0 0 vbench vbench dl0 sky130_fd_sc_hd__buf_2

@@ -33,6 +33,20 @@ PERIPHERY_WIRES_FF = {
 PREDECODE_WIRE_FF = 8  # 4 row drivers along the row decoder, 80 um
 DOUT_WIRE_FF = 10      # to the macro pin, 100 um
 
+# Each block group has its own supply port on the core, so that the supply
+# and standby benches can put an ammeter on each. The top ties them to vdd.
+SUPPLIES = {
+    "array": "vdd_array",      # bitcells
+    "row": "vdd_row",          # predecoders and row drivers
+    "read": "vdd_read",        # read timing, RDEN driver
+    "replica": "vdd_replica",  # replica row
+    "delay": "vdd_delay",      # delay chain and SAE driver
+    "bitline": "vdd_bitline",  # precharge and equalise
+    "sense": "vdd_sense",      # sense amps and output latches
+    "write": "vdd_write",      # write timing and write drivers
+    "latch": "vdd_latch",      # input latches and latch enable
+}
+
 HERE = Path(__file__).resolve().parent
 
 
@@ -56,11 +70,11 @@ def checkerboard_bit(row, column):
 def column():
     lines = banner("sram_column.sp", "periphery of one column")
     lines += [
-        ".subckt sram_column rbl rblb wbl wblb rde sae wde d dout vdd vss",
-        "xprecharge rbl rblb rde vdd vss rbl_precharge",
-        "xsense rbl rblb sae s_b r_b vdd vss sense_amp",
-        "xlatch s_b r_b dout vdd vss dout_latch",
-        "xwrite d wde wbl wblb vdd vss write_driver",
+        ".subckt sram_column rbl rblb wbl wblb rde sae wde d dout vdd_bitline vdd_sense vdd_write vss",
+        "xprecharge rbl rblb rde vdd_bitline vss rbl_precharge",
+        "xsense rbl rblb sae s_b r_b vdd_sense vss sense_amp",
+        "xlatch s_b r_b dout vdd_sense vss dout_latch",
+        "xwrite d wde wbl wblb vdd_write vss write_driver",
         ".ends sram_column",
     ]
     return lines
@@ -110,7 +124,7 @@ def array(reduced):
 # ----------------------------------------------------------------------------
 CORE_PORTS = (["clk", "ce", "we"] + bus("a", 4) + bus("din", COLUMNS)
               + ["cal_sel", "cal_ce", "cal_we"] + bus("cal_a", 4) + bus("cal_din", COLUMNS)
-              + bus("c", 3) + bus("dout", COLUMNS) + ["vdd", "vss"])
+              + bus("c", 3) + bus("dout", COLUMNS) + list(SUPPLIES.values()) + ["vss"])
 
 
 def core():
@@ -122,26 +136,26 @@ def core():
     latched += [(f"a{i}", f"a{i}", f"cal_a{i}") for i in range(4)]
     latched += [(f"d{i}", f"din{i}", f"cal_din{i}") for i in range(COLUMNS)]
     for name, user, cal in latched:
-        lines.append(f"xlatch_{name} {user} {cal} cal_sel le le_b {name}_l {name}_lb vdd vss input_latch")
+        lines.append(f"xlatch_{name} {user} {cal} cal_sel le le_b {name}_l {name}_lb vdd_latch vss input_latch")
 
     lines.append("* timing")
-    lines.append("xpulse clk ce_l we_l sae rde wde wle le le_b vdd vss pulse_gen")
+    lines.append("xpulse clk ce_l we_l sae rde wde wle le le_b vdd_read vss pulse_gen")
     lines.append("xfooter foot rde vss rwl_footer")
-    lines.append("xreplica rde rrwl vdd vss replica_row")
-    lines.append("xdelay rrwl rde c0 c1 c2 sae vdd vss delay_chain")
+    lines.append("xreplica rde rrwl vdd_replica vss replica_row")
+    lines.append("xdelay rrwl rde c0 c1 c2 sae vdd_delay vss delay_chain")
 
     lines.append("* row decoder")
-    lines.append("xpredecode0 a0_l a0_lb a1_l a1_lb p0_0 p0_1 p0_2 p0_3 vdd vss predecoder")
-    lines.append("xpredecode1 a2_l a2_lb a3_l a3_lb p1_0 p1_1 p1_2 p1_3 vdd vss predecoder")
+    lines.append("xpredecode0 a0_l a0_lb a1_l a1_lb p0_0 p0_1 p0_2 p0_3 vdd_row vss predecoder")
+    lines.append("xpredecode1 a2_l a2_lb a3_l a3_lb p1_0 p1_1 p1_2 p1_3 vdd_row vss predecoder")
     for row in range(ROWS):
-        lines.append(f"xrow{row} p0_{row % 4} p1_{row // 4} rde foot wle rwl{row} wwl{row} vdd vss row_driver")
+        lines.append(f"xrow{row} p0_{row % 4} p1_{row // 4} rde foot wle rwl{row} wwl{row} vdd_row vss row_driver")
 
     lines.append("* columns")
     for col in range(COLUMNS):
-        lines.append(f"xcol{col} rbl{col} rblb{col} wbl{col} wblb{col} rde sae wde d{col}_l dout{col} vdd vss sram_column")
+        lines.append(f"xcol{col} rbl{col} rblb{col} wbl{col} wblb{col} rde sae wde d{col}_l dout{col} vdd_bitline vdd_sense vdd_write vss sram_column")
 
     lines.append("* array")
-    lines.append(f"xarray {array_ports()} array16x16")
+    lines.append(f"xarray {array_ports().replace('vdd ', 'vdd_array ')} array16x16")
 
     lines.append("* wire estimates")
     for net, farad in PERIPHERY_WIRES_FF.items():
@@ -171,6 +185,7 @@ def top():
     lines = banner("sunretainsram.sp", "macro top, core and controller")
     lines.append(".subckt sunretainsram " + " ".join(TOP_PORTS))
     core_nets = [{"c0": "code0", "c1": "code1", "c2": "code2"}.get(port, port) for port in CORE_PORTS]
+    core_nets = ["vdd" if net in SUPPLIES.values() else net for net in core_nets]
     core_nets = [net.replace("cal_a", "cal_addr") if net.startswith("cal_a") and not net.startswith("cal_addr") else net
                  for net in core_nets]
     lines.append("xcore " + " ".join(core_nets) + " sunretainsram_core")

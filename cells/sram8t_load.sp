@@ -4,8 +4,8 @@
 .subckt sram8t_load wwl wbl wblb rwl rbl rblb d db vdd vss
 
 * read ports, as in the cell
-XRDD   rblb d    rwl  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ d tied high draws the read current of a stored 1
-XRDDB  rbl  db   rwl  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XRDD
+XRDD   rblb d    rwl  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 $ d tied high draws the read current of a stored 1
+XRDDB  rbl  db   rwl  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 $ as XRDD
 
 * access devices as capacitance
 * Charge of the cell's eight access fingers at tt, 0 to vdd: 4.5 fF of
