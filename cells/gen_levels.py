@@ -25,6 +25,7 @@ PERIPHERY_WIRES_FF = {
     "le": 15,      # 22 input latches along the edge, 150 um
     "le_b": 15,
     "rde": 10,     # precharge row and footers, 100 um
+    "x": 5,        # timing node to the footer, 50 um
     "sae": 10,     # 16 sense amps, 100 um
     "wde": 10,     # 16 write drivers, 100 um
     "wle": 10,     # 16 row drivers, 100 um
@@ -70,7 +71,7 @@ def checkerboard_bit(row, column):
 def column():
     lines = banner("sram_column.sp", "periphery of one column")
     lines += [
-        ".subckt sram_column rbl rblb wbl wblb rde sae wde d dout vdd_bitline vdd_sense vdd_write vss",
+        ".subckt sram_column rbl rblb wbl wblb rde sae wde d dout s_b r_b vdd_bitline vdd_sense vdd_write vss",
         "xprecharge rbl rblb rde vdd_bitline vss rbl_precharge",
         "xsense rbl rblb sae s_b r_b vdd_sense vss sense_amp",
         "xlatch s_b r_b dout vdd_sense vss dout_latch",
@@ -139,10 +140,11 @@ def core():
         lines.append(f"xlatch_{name} {user} {cal} cal_sel le le_b {name}_l {name}_lb vdd_latch vss input_latch")
 
     lines.append("* timing")
-    lines.append("xpulse clk ce_l we_l sae rde wde wle le le_b vdd_read vss pulse_gen")
-    lines.append("xfooter foot rde vss rwl_footer")
+    lines.append(f"xread clk ce_l we_l s_b{FAR_COLUMN} r_b{FAR_COLUMN} rde vdd_read vss read_timing")
+    lines.append("xpulse clk ce_l we_l rde wde wle le le_b vdd_write vss pulse_gen")
+    lines.append("xfooter foot x rde vss rwl_footer")
     lines.append("xreplica rde rrwl vdd_replica vss replica_row")
-    lines.append("xdelay rrwl rde c0 c1 c2 sae vdd_delay vss delay_chain")
+    lines.append("xdelay rrwl rde c0 c1 c2 x sae vdd_delay vss delay_chain")
 
     lines.append("* row decoder")
     lines.append("xpredecode0 a0_l a0_lb a1_l a1_lb p0_0 p0_1 p0_2 p0_3 vdd_row vss predecoder")
@@ -152,7 +154,7 @@ def core():
 
     lines.append("* columns")
     for col in range(COLUMNS):
-        lines.append(f"xcol{col} rbl{col} rblb{col} wbl{col} wblb{col} rde sae wde d{col}_l dout{col} vdd_bitline vdd_sense vdd_write vss sram_column")
+        lines.append(f"xcol{col} rbl{col} rblb{col} wbl{col} wblb{col} rde sae wde d{col}_l dout{col} s_b{col} r_b{col} vdd_bitline vdd_sense vdd_write vss sram_column")
 
     lines.append("* array")
     lines.append(f"xarray {array_ports().replace('vdd ', 'vdd_array ')} array16x16")

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
-* pulse_gen.sp          read and write pulses, latch enable
+* pulse_gen.sp          write pulse and latch enable
 * ------------------------------------------------------------------
-.subckt pulse_gen clk ce we sae rde wde wle le le_b vdd vss
+.subckt pulse_gen clk ce we rde wde wle le le_b vdd vss
 
 * command decode
 XMP1  ce_b   ce     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26
@@ -25,14 +25,6 @@ XMN8  k2     k1     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 
 XMP9  k3     k2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26
 XMN9  k3     k2     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.30 ad=0.122  as=0.122  pd=1.42  ps=1.42
 
-* read set, active low
-XMP10 rset_b clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMP11 rset_b k3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMP12 rset_b rd     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMN10 rset_b clk    r1     vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
-XMN11 r1     k3     r2     vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
-XMN12 r2     rd     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
-
 * write set, active low
 XMP13 wset_b clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
 XMP14 wset_b k3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
@@ -40,24 +32,6 @@ XMP15 wset_b wr     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290 
 XMN13 wset_b clk    w1     vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
 XMN14 w1     k3     w2     vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
 XMN15 w2     wr     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-
-* read latch, reset by sae
-XMP16 rreset sae    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26
-XMN16 rreset sae    vss    vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMP17 rq     rset_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00  l=0.15 ad=1.160  as=1.160  pd=8.58  ps=8.58 $ drives the rde predriver directly
-XMP18 rq     rq_b   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.00  l=0.15 ad=1.160  as=1.160  pd=8.58  ps=8.58
-XMN17 rq     rset_b r3     vss  sky130_fd_pr__nfet_01v8 w=4.00  l=0.15 ad=1.160  as=1.160  pd=8.58  ps=8.58
-XMN18 r3     rq_b   vss    vss  sky130_fd_pr__nfet_01v8 w=4.00  l=0.15 ad=1.160  as=1.160  pd=8.58  ps=8.58
-XMP19 rq_b   rreset vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
-XMP20 rq_b   rq     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
-XMN19 rq_b   rreset r4     vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMN20 r4     rq     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-
-* rde driver
-XMP22 drive  rq     vdd    vdd  sky130_fd_pr__pfet_01v8 w=16.00 l=0.15 ad=4.640  as=4.640  pd=32.58 ps=32.58
-XMN22 drive  rq     vss    vss  sky130_fd_pr__nfet_01v8 w=8.00  l=0.15 ad=2.320  as=2.320  pd=16.58 ps=16.58
-XMP23 rde    drive  vdd    vdd  sky130_fd_pr__pfet_01v8 w=64.00 l=0.15 ad=18.560 as=18.560 pd=128.58 ps=128.58 $ 380 fF of rde
-XMN23 rde    drive  vss    vss  sky130_fd_pr__nfet_01v8 w=16.00 l=0.15 ad=4.640  as=4.640  pd=32.58 ps=32.58
 
 * write latch, reset at the end of the timer
 XMP24 wq     wset_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58

@@ -1,7 +1,13 @@
 * ------------------------------------------------------------------
-* rwl_footer.sp         shared read wordline footer
+* rwl_footer.sp         read current cut and shared footer
 * ------------------------------------------------------------------
-.subckt rwl_footer foot rde vss
+.subckt rwl_footer foot x rde vss
 
-XMN1  foot   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=64.00 l=0.15 ad=18.560 as=18.560 pd=128.58 ps=128.58 $ 110 ohm at tt, half the row pull-down
+* cut
+* The timing node x is this gate, so its fall ends the read current with
+* no edge in between.
+XMN1  foot   x      mid    vss  sky130_fd_pr__nfet_01v8 w=8.00  l=0.15 ad=2.320  as=2.320  pd=16.58  ps=16.58 $ 12 fF on x, 10 mV under 16 read currents at tt
+
+* footer
+XMN2  mid    rde    vss    vss  sky130_fd_pr__nfet_01v8 w=16.00 l=0.15 ad=4.640  as=4.640  pd=32.58  ps=32.58
 .ends rwl_footer
