@@ -2,25 +2,34 @@
 # Makefile                     build, benches and sign-off of sunretainsram
 # ----------------------------------------------------------------------------
 CONFIG   := signoff/sunretainsram.toml
+CONFIGS  := $(CONFIG) signoff/sram8t_cell.toml
 CORNER   ?= tt_27C_0v80
 BENCH    ?= pattern
 PYTHON   ?= python3
 # A whole-macro run takes up to 5.8 GB and a pattern run 2.1 GB, so at most
 # five runs go at once to stay inside 24 GB.
 JOBS     ?= $(shell n=$$(nproc); [ $$n -gt 5 ] && echo 5 || echo $$n)
+# the klayout module lives in the EDA Python where there is one
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 
-.PHONY: all build sim test pytest signoff generate clean
+.PHONY: all build layout loads sim test pytest signoff generate clean
 
 all: sim
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: build/ctrl/sunretainsram_ctrl.spice build/cosim/pattern_reduced.vvp build/cosim/pattern_full.vvp
+build: layout build/ctrl/sunretainsram_ctrl.spice build/cosim/pattern_reduced.vvp build/cosim/pattern_full.vvp
+
+layout: build/layout/sram8t_tile.gds
+
+# one run writes the cell, the dummy and the tile
+build/layout/sram8t_tile.gds: layout/sram8t_layout.py
+	$(LAYOUT_PYTHON) layout/sram8t_layout.py build/layout
 
 build/ctrl/sunretainsram_ctrl.json: $(RTL) rtl/synth.tcl
 	mkdir -p build/ctrl
@@ -42,6 +51,12 @@ generate:
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/pattern_gen.py
 	$(PYTHON) benches/macro_gen.py
+	$(PYTHON) layout/tile_netlist.py
+
+# line loads of one cell from the extracted tile, committed as cells/sram8t_load.sp
+loads: layout
+	signoff extract signoff/sram8t_cell.toml sram8t_tile
+	$(PYTHON) cells/gen_loads.py build/extracted/sram8t_tile.spice cells/sram8t_load.sp
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -54,7 +69,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run -j $(JOBS) $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
