@@ -47,16 +47,24 @@ build/cosim/pattern_full.vvp: $(RTL) $(WRAPPER)
 	iverilog -g2012 -DFULL_ARRAY -o $@ $(WRAPPER) $(RTL)
 
 # generated netlists and stimulus, committed beside their scripts
-generate:
+generate: build/loads/sram8t_load.sp
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/pattern_gen.py
 	$(PYTHON) benches/macro_gen.py
 	$(PYTHON) layout/tile_netlist.py
+	cp build/loads/sram8t_load.sp cells/sram8t_load.sp
 
-# line loads of one cell from the extracted tile, committed as cells/sram8t_load.sp
-loads: layout
+# Line loads of one cell from the extracted tile. The committed
+# cells/sram8t_load.sp must equal the one written here.
+loads: build/loads/sram8t_load.sp
+	diff -u cells/sram8t_load.sp build/loads/sram8t_load.sp
+
+build/extracted/sram8t_tile.spice: build/layout/sram8t_tile.gds cells/sram8t_tile.sp cells/sram8t_cell.sp cells/sram8t_dummy.sp
 	signoff extract signoff/sram8t_cell.toml sram8t_tile
-	$(PYTHON) cells/gen_loads.py build/extracted/sram8t_tile.spice cells/sram8t_load.sp
+
+build/loads/sram8t_load.sp: build/extracted/sram8t_tile.spice cells/gen_loads.py
+	mkdir -p build/loads
+	$(PYTHON) cells/gen_loads.py $< $@
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -71,7 +79,7 @@ pytest: build
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
-test: pytest signoff
+test: pytest loads signoff
 
 clean:
 	rm -rf build
