@@ -33,18 +33,21 @@ The figure below shows one access through the macro.
 ## 2. Results
 
 The table gives every row of the specification with the figure that the named run produced.
-Each figure comes from the schematic with estimated wire loads: no block is drawn yet, so none
-is extracted. Rows that are not met, or not built, stand in `signoff/pending` with their reason.
+Rows that are not met, or not built, stand in `signoff/pending` with their reason.
 
-All figures come from the first full sign-off run (`bash .ci/run` on a clean clone), except
+The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) come from the extracted
+layout of the bitcell, by `signoff sim signoff/sunretainsram.toml cell_margins --corner CORNER
+--samples 30 -j 2` at the corner shown. Every other figure comes from the schematic with
+estimated wire loads, from the first full sign-off run (`bash .ci/run` on a clean clone), except
 standby, which that run lost to memory and which is taken from `signoff sim ... standby
---corner ff_70C_0v80` of the same netlists.
+--corner ff_70C_0v80` of the same netlists. Those runs predate the drawn cell and the extracted
+cell load and have not been repeated.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| hold_snm, mean - 3 sigma | >= 150 mV | 226 mV | sf_0C_0v80, 30 samples | cell_margins | met, schematic cell |
-| read_snm, mean - 3 sigma | >= 150 mV | 226 mV | sf_0C_0v80, 30 samples | cell_margins | met, schematic cell |
-| write_margin, mean - 3 sigma | >= 120 mV | 161 mV | fs_70C_0v80, 30 samples | cell_margins | met, schematic cell |
+| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
+| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
+| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met, extracted cell |
 | pattern_errors | 0 | 0 at tt, ff, fs; 72 at ss; 65 at sf | all five | pattern | pending |
 | pattern_mismatch | 0 | 0 in both samples | tt_27C_0v80 | pattern | met |
 | bitline_split | >= 40 mV | 496 (tt), 395 (ff), 221 (fs), -794 (sf), none (ss) | all five | pattern | pending |
@@ -60,18 +63,79 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| cell_restore | <= 100 ns | 83 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met |
+| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met, extracted cell |
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
 | write_pulse_nested | >= 1 | no write pulse at ss and sf | all five | replica_delay | pending |
 
-Every figure is from the schematic with estimated wire loads. The calibrated code was 1 at every
+The calibrated code was 1 at every
 corner that calibrated. The replica_delay bench at tt gives 6.5 to 7.9 ns from rde to sae and a
 split of 456 to 598 mV over codes 0 to 7 (plot below), far above the plan's 35 mV at code 0.
 
 ![delay and split against code](doc/plots/replica_delay_tt.png)
 
-## 3. Use
+## 3. Layout
+
+The bitcell (`sram8t_cell`), a dummy cell (`sram8t_dummy`) and a 4x4 tile of bitcells inside a
+ring of 20 dummies (`sram8t_tile`) are drawn by `layout/sram8t_layout.py` under the kit's logic
+rules, and `make layout` writes their GDS to `build/layout/`. Odd columns are mirrored in x and
+odd rows in y, so that two rows share the n-well, n-tap and vdd rail at one edge, or the p-tap
+and vss rail at the other, and every line runs through by abutment. Each cell holds its own
+n-tap and p-tap, so the cell and the tile are blocks with their wells tied inside.
+
+![bitcell](doc/plots/sram8t_cell.png)
+
+The read devices sit at the bottom of the cell on one shared rwl diffusion, the pull-downs above
+them and the pull-ups in the n-well at the top. The qb and q polys each run through a read, a
+pull-down and a pull-up gate, and a poly contact between the pull-down and the pull-up ties each
+to the far storage node in local interconnect. The four access fingers of a side form a vertical
+strip beside the core: the write bitline takes the three outer diffusions and the storage node
+the two inner ones, and a poly spine under the strip joins the gates to the wwl track. In the
+dummy every terminal of every transistor is on vss (the pull-ups in the vdd well), so it never
+conducts and holds no state, and the lines cross it on metal without touching a device.
+
+The lines are routed as listed below.
+
+| Net | Layer | Direction |
+|-----|-------|-----------|
+| wwl, rwl | met1 | along the row |
+| wbl, wblb, rbl, rblb | met2 | along the column |
+| vdd | met1 rail on the top edge, two met2 lines | both |
+| vss | met1 rail on the bottom edge, one met2 line | both |
+
+The drawn figures are given below. Area and checks come from `signoff run
+signoff/sram8t_cell.toml`, which also holds cell_hold_snm on the extracted cell.
+
+| Item | Figure |
+|------|--------|
+| cell pitch | 4.52 x 4.845 um (21.9 um2) |
+| cell extent, with the implant and well overhang at the shared edges | 23.28 um2 |
+| tile extent | 795.2 um2 |
+| DRC, KLayout deck and Magic | no violation in the cell, the dummy and the tile |
+| LVS | cell and dummy 14 devices and 8 ports, tile 504 devices and 26 ports |
+| cell_hold_snm, nominal, extracted cell | 289.8 mV at sf_0C_0v80 (worst), 354.0 mV at tt_27C_0v80 |
+
+The line loads of one cell come from the extracted tile (`signoff extract
+signoff/sram8t_cell.toml sram8t_tile`), read at an inner cell by `cells/gen_loads.py`, which
+writes `cells/sram8t_load.sp`; `make loads` checks that the committed file is current. Each line
+crosses six cell pitches of the tile, so its total is divided by six. The table gives the load
+of each line for one pitch: the part to ground takes in the supplies, the storage nodes and the
+neighbouring cells' lines, and the rest couples to the cell's own lines.
+
+| Line | Total (fF) | To ground (fF) |
+|------|------------|----------------|
+| wwl | 1.806 | 1.144 |
+| rwl | 1.086 | 0.698 |
+| wbl, wblb | 1.218 | 0.947 |
+| rbl, rblb | 1.193 | 1.030 |
+
+These replace the estimate of 0.5 fF a cell pitch in `cells/gen_levels.py`, which is still added
+on top of them (`signoff/pending`). The access devices' charge in the load is still taken from
+the schematic cell at tt.
+
+![tile](doc/plots/sram8t_tile.png)
+
+## 4. Use
 
 The macro's ports are listed below. Commands are sampled on the rising edge of clk.
 
@@ -96,7 +160,7 @@ data must be set up 25 ns before clk rises (the setup used by every bench). Cali
 after the reset release and overwrites the array; a warm start that must keep the contents releases rst_n
 with cal_bypass high and the saved code on code_in.
 
-## 4. Set-up and tests
+## 5. Set-up and tests
 
 Two commands set everything up and run it on a fresh machine of this project's kind, with the
 kit under `$PDK_ROOT`:
@@ -111,19 +175,23 @@ project's machines and is not part of this repository. Only a run whose last lin
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
 
-Other targets: `make sim BENCH=cell_margins CORNER=ss_0C_0v80` runs one bench at one corner, and
-`make generate` rewrites the generated netlists and stimulus from their scripts.
+Other targets: `make sim BENCH=cell_margins CORNER=ss_0C_0v80` runs one bench at one corner,
+`make layout` draws the bitcell, dummy and tile, `make loads` checks the cell load against the
+extracted tile, and `make generate` rewrites the generated netlists and stimulus from their
+scripts.
 
-## 5. Repository
+## 6. Repository
 
 | Folder | Contents |
 |--------|----------|
 | cells | one leaf subcircuit a file, hand-written; `gen_levels.py` and the levels it writes (column, arrays, core, top) |
+| layout | the klayout.db script of the bitcell, dummy cell and tile, and the writer of the tile's netlist |
 | rtl | the controller, its synthesis script and the writer of its kit-cell netlist |
 | benches | ngspice decks, their stimulus generators and generated stimulus, the co-simulation wrapper |
 | signoff | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests | pytest of the project's scripts and measures, and a controller cycle bench |
-| doc | design review table, CPU record, design failure notes |
+| doc | design review table, CPU record, design failure notes, plots and their scripts |
 
 Tools used from the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with
-read_slang, the SKY130 kit (sky130A), and `signoff`. Python packages: pytest.
+read_slang, the SKY130 kit (sky130A), KLayout 0.30 with its Python module (in `$PYTHON_EXE`),
+Magic and netgen (run by `signoff`), and `signoff`. Python packages: pytest.
