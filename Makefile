@@ -16,7 +16,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 
-.PHONY: all build layout loads sim test pytest signoff generate clean
+.PHONY: all build layout loads plots sim test pytest signoff generate clean
 
 all: sim
 
@@ -30,6 +30,11 @@ layout: build/layout/sram8t_tile.gds
 # one run writes the cell, the dummy and the tile
 build/layout/sram8t_tile.gds: layout/sram8t_layout.py
 	$(LAYOUT_PYTHON) layout/sram8t_layout.py build/layout
+
+# pictures of the drawn cell and tile, committed in doc/plots
+plots: layout
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/sram8t_cell.gds sram8t_cell doc/plots/sram8t_cell.png 700
+	$(LAYOUT_PYTHON) doc/plots/plot_layout.py build/layout/sram8t_tile.gds sram8t_tile doc/plots/sram8t_tile.png 900
 
 build/ctrl/sunretainsram_ctrl.json: $(RTL) rtl/synth.tcl
 	mkdir -p build/ctrl
