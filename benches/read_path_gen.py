@@ -209,7 +209,7 @@ def main():
     saved += [f"xcore.{line}{i}" for i in range(COLUMNS) for line in ("rbl", "rblb")]
     lines += ["* saved nodes"] + [".save " + " ".join(f"v({node})" for node in saved[k:k + 8])
                                   for k in range(0, len(saved), 8)]
-    lines += ["* run", f".tran 1n {ns(end)} 0 20n", ".end"]
+    lines += ["* run", f".tran 0.1n {ns(end)} 0 1n", ".end"]
     (HERE / "read_path.sp").write_text("\n".join(lines) + "\n")
 
 
