@@ -141,7 +141,8 @@ def core():
 
     lines.append("* timing")
     lines.append(f"xread clk ce_l we_l s_b{FAR_COLUMN} r_b{FAR_COLUMN} rde vdd_read vss read_timing")
-    lines.append("xpulse clk ce_l we_l rde wde wle le le_b vdd_write vss pulse_gen")
+    lines.append("xwrite_timing clk ce_l we_l wde wle vdd_write vss write_timing")
+    lines.append("xlatch_enable clk rde wde le le_b vdd_latch vss latch_enable")
     lines.append("xfooter foot x rde vss rwl_footer")
     lines.append("xreplica rde rrwl vdd_replica vss replica_row")
     lines.append("xdelay rrwl rde c0 c1 c2 x sae vdd_delay vss delay_chain")
