@@ -200,6 +200,7 @@ Cw_wwl15  wwl15  vss 8f
 .control
 set num_threads=1
 save clk wde wle le le_b wwl0 wwl15 wbl0 wblb0 wbl15 wblb15 vdd
+save xwrite_timing.rdet xwrite_timing.rwwl
 save xcol0.xcell.q xcol0.xcell.qb xcol1.xcell.q xcol1.xcell.qb xcol2.xcell.q xcol2.xcell.qb xcol3.xcell.q xcol3.xcell.qb xcol4.xcell.q xcol4.xcell.qb xcol5.xcell.q xcol5.xcell.qb xcol6.xcell.q xcol6.xcell.qb xcol7.xcell.q xcol7.xcell.qb xcol8.xcell.q xcol8.xcell.qb xcol9.xcell.q xcol9.xcell.qb xcol10.xcell.q xcol10.xcell.qb xcol11.xcell.q xcol11.xcell.qb xcol12.xcell.q xcol12.xcell.qb xcol13.xcell.q xcol13.xcell.qb xcol14.xcell.q xcol14.xcell.qb xcol15.xcell.q xcol15.xcell.qb
 tran 0.1n 1000n 0 1n
 
@@ -257,6 +258,9 @@ let wde_after_wwl_ns = 1e3
 let latch_close_ns = 0
 let latch_reopen_ns = 0
 let flip_ns = 0
+let flip_margin_ns = 1e3
+let replica_bitline_lag_ns = 1e3
+let replica_wwl_lag_ns = 1e3
 let restore_ns = 0
 
 let k = 0
@@ -319,6 +323,22 @@ while k < 4
     if t_bl15 > t_bl
       let t_bl = t_bl15
     end
+
+    * replicas: the bitline copy trips after the columns, the wordline copy
+    * falls after the rows
+    let t_rdet = -1
+    let t_rwwlf10 = -1
+    meas tran t_rdet when v(xwrite_timing.rdet)=$&half rise=1 td=$&t_from
+    meas tran t_rwwlf10 when v(xwrite_timing.rwwl)=$&tenth fall=1 td=$&t_from
+    if t_rdet > 0 and t_bl > 0
+      let lag = (t_rdet - t_bl) * 1e9
+      if lag < replica_bitline_lag_ns
+        let replica_bitline_lag_ns = lag
+      end
+    else
+      echo error: replica bitline crossing missing in cycle $&k
+      let missing = missing + 1
+    end
     if t_wder > 0 and t_wler > 0 and t_wwlr > t_wwlr10 and t_wwlf > t_wwlr and t_wwlf10 > t_wwlf and t_wdef > 0 and t_bl0 > 0 and t_bl15 > 0 and t_clkr > 0
       let width = (t_wwlf - t_wwlr) * 1e9
       let rise = (t_wwlr - t_clkr) * 1e9
@@ -343,6 +363,15 @@ while k < 4
       end
       if lag < wde_after_wwl_ns
         let wde_after_wwl_ns = lag
+      end
+      if t_rwwlf10 > 0
+        let lag = (t_rwwlf10 - t_wwlf10) * 1e9
+        if lag < replica_wwl_lag_ns
+          let replica_wwl_lag_ns = lag
+        end
+      else
+        echo error: replica wordline crossing missing in cycle $&k
+        let missing = missing + 1
       end
     else
       echo error: write pulse crossing missing in cycle $&k
@@ -390,6 +419,10 @@ while k < 4
         if flip > flip_ns
           let flip_ns = flip
         end
+        let spare = (t_wwlf - t_flip) * 1e9
+        if spare < flip_margin_ns
+          let flip_margin_ns = spare
+        end
         if restore > restore_ns
           let restore_ns = restore
         end
@@ -402,10 +435,18 @@ end
 * an unselected row never sees its wordline rise
 let idle_row_wwl_mv = 1e3 * vecmax(v(wwl0))
 
+* wwl inside the driven window on every write, and every written cell
+* flipped before wwl fell
+let wle_nested = 0
+if missing = 0 and driven_before_wwl_ns > 0 and wde_after_wwl_ns > 0 and flip_margin_ns > 0 and flip_margin_ns < 1e3
+  let wle_nested = 1
+end
+
 echo write_errors = $&write_errors
 echo spurious_writes = $&spurious
 echo idle_row_wwl_mv = $&idle_row_wwl_mv
 echo missing_crossings = $&missing
+echo wle_nested = $&wle_nested
 if missing = 0
   echo wwl_ns = $&wwl_ns
   echo clk_to_wwl_ns = $&clk_to_wwl_ns
@@ -416,6 +457,9 @@ if missing = 0
   echo latch_close_ns = $&latch_close_ns
   echo latch_reopen_ns = $&latch_reopen_ns
   echo flip_ns = $&flip_ns
+  echo flip_margin_ns = $&flip_margin_ns
+  echo replica_bitline_lag_ns = $&replica_bitline_lag_ns
+  echo replica_wwl_lag_ns = $&replica_wwl_lag_ns
   echo restore_ns = $&restore_ns
 end
 .endc
