@@ -21,7 +21,7 @@ CODES = range(8)
 
 PERIOD = 200e-9
 HIGH = 100e-9
-SETUP = 25e-9
+SETUP = 50e-9          # long enough at every corner, so the read path is judged alone
 EDGE = 0.5e-9
 FIRST_EDGE = 300e-9
 WINDOW = 60e-9         # a read's measures look this far after its edge
@@ -81,11 +81,7 @@ def header():
 def circuit():
     lines = [".include ../cells/sunretainsram_core.sp", ".include ../cells/sram_column.sp",
              ".include ../cells/array_reduced.sp", "",
-             "* pin driver, edges under 2 ns into 30 fF at ss 0 C",
-             ".subckt pin_driver in out vdd vss",
-             "XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58",
-             "XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-             ".ends pin_driver", "",
+             ".include pin_driver.inc", "",
              "vvdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
     pins = ["clk", "ce", "we", "a0", "a1", "a2", "a3", "c0", "c1", "c2"]
     for pin in pins:
@@ -94,9 +90,9 @@ def circuit():
              + ["0", "0", "0", "0", "0", "0", "0"] + ["0"] * COLUMNS
              + ["c0", "c1", "c2"] + [f"dout{i}" for i in range(COLUMNS)] + ["vdd"] * 9 + ["0"])
     lines.append("xcore " + " ".join(ports) + " sunretainsram_core")
-    lines.append("* dout loads: one kit buffer input each")
+    lines.append("* dout loads: the input stage of a kit buffer each")
     for i in range(COLUMNS):
-        lines.append(f"xload{i} dout{i} 0 0 vbench vbench dl{i} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xload{i} dout{i} vbench 0 dout_load")
 
     lines.append("* stored words: the far row and column hold the checkerboard")
     ic = []
@@ -169,12 +165,15 @@ def measures(sequence, edges):
             # stage table at code 1, the code that calibration gives when code 0 passes
             change = t - SETUP
             lines.append(f".meas tran ta when v(a0)={{vdd/2}} cross=1 td={ns(change - 2e-9)}")
-            lines.append(f".meas tran tsel when v(xcore.xrow{FAR_ROW}.sel)={{vdd/2}} rise=1 td={ns(change - 2e-9)}")
+            lines.append(f".meas tran tlatch when v(xcore.a0_l)={{vdd/2}} rise=1 td={ns(change - 2e-9)}")
+            before = change - PERIOD
+            lines.append(f".meas tran ta_fall when v(a0)={{vdd/2}} cross=1 td={ns(before - 2e-9)}")
+            lines.append(f".meas tran tlatch_fall when v(xcore.a0_lb)={{vdd/2}} rise=1 td={ns(before - 2e-9)}")
             for bit in range(COLUMNS):
                 lines.append(f".meas tran tq{bit} when v(dout{bit})={{vdd/2}} cross=1 td={ns(change)}")
             lines += chain("tqlast", [f"tq{bit}" for bit in range(COLUMNS)], "max")
             lines.append(".meas tran tdecide param='min(tdec_k1, tdecr_k1)'")
-            lines.append(".meas tran stage_setup_ns param='1e9*(tsel - ta)'")
+            lines.append(".meas tran stage_setup_ns param='1e9*max(tlatch - ta, tlatch_fall - ta_fall)'")
             lines.append(".meas tran stage_rde_ns param='1e9*(trde_k1 - tclk_k1)'")
             lines.append(".meas tran stage_rwl_ns param='1e9*(trwl_k1 - trde_k1)'")
             lines.append(".meas tran stage_sae_ns param='1e9*(tsae_k1 - trwl_k1)'")

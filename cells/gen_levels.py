@@ -31,14 +31,14 @@ PERIPHERY_WIRES_FF = {
     "wle": 10,     # 16 row drivers, 100 um
     "cal_sel": 15, # 22 port muxes, 150 um
 }
-PREDECODE_WIRE_FF = 8  # 4 row drivers along the row decoder, 80 um
+ADDRESS_WIRE_FF = 16   # 8 row drivers along the row decoder, 160 um
 DOUT_WIRE_FF = 10      # to the macro pin, 100 um
 
 # Each block group has its own supply port on the core, so that the supply
 # and standby benches can put an ammeter on each. The top ties them to vdd.
 SUPPLIES = {
     "array": "vdd_array",      # bitcells
-    "row": "vdd_row",          # predecoders and row drivers
+    "row": "vdd_row",          # row drivers
     "read": "vdd_read",        # read timing, RDEN driver
     "replica": "vdd_replica",  # replica row
     "delay": "vdd_delay",      # delay chain and SAE driver
@@ -128,6 +128,12 @@ CORE_PORTS = (["clk", "ce", "we"] + bus("a", 4) + bus("din", COLUMNS)
               + bus("c", 3) + bus("dout", COLUMNS) + list(SUPPLIES.values()) + ["vss"])
 
 
+def discharge_bits(row):
+    """The latched address lines that deselect a row: a bit's true line where
+    the row's address bit is 0, its complement where it is 1."""
+    return [f"a{bit}_lb" if row >> bit & 1 else f"a{bit}_l" for bit in range(4)]
+
+
 def core():
     lines = banner("sunretainsram_core.sp", "macro without its controller")
     lines.append(".subckt sunretainsram_core " + " ".join(CORE_PORTS))
@@ -148,10 +154,8 @@ def core():
     lines.append("xdelay rrwl rde c0 c1 c2 x sae vdd_delay vss delay_chain")
 
     lines.append("* row decoder")
-    lines.append("xpredecode0 a0_l a0_lb a1_l a1_lb p0_0 p0_1 p0_2 p0_3 vdd_row vss predecoder")
-    lines.append("xpredecode1 a2_l a2_lb a3_l a3_lb p1_0 p1_1 p1_2 p1_3 vdd_row vss predecoder")
     for row in range(ROWS):
-        lines.append(f"xrow{row} p0_{row % 4} p1_{row // 4} rde foot wle rwl{row} wwl{row} vdd_row vss row_driver")
+        lines.append(f"xrow{row} {' '.join(discharge_bits(row))} clk rde foot wle rwl{row} wwl{row} vdd_row vss row_driver")
 
     lines.append("* columns")
     for col in range(COLUMNS):
@@ -163,9 +167,9 @@ def core():
     lines.append("* wire estimates")
     for net, farad in PERIPHERY_WIRES_FF.items():
         lines.append(f"cw_{net} {net} vss {farad}f")
-    for group in (0, 1):
-        for line in range(4):
-            lines.append(f"cw_p{group}_{line} p{group}_{line} vss {PREDECODE_WIRE_FF}f")
+    for bit in range(4):
+        for line in (f"a{bit}_l", f"a{bit}_lb"):
+            lines.append(f"cw_{line} {line} vss {ADDRESS_WIRE_FF}f")
     for col in range(COLUMNS):
         lines.append(f"cw_dout{col} dout{col} vss {DOUT_WIRE_FF}f")
 

@@ -12,10 +12,4 @@ XMP2  rblb  rde   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0
 * equaliser
 XMP3  rbl   rde   rblb  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* bitline load
-* Doubles the line to about 44 fF, so the charge that the cut rwl and
-* foot draw afterwards adds little split, and slows the line to a rate
-* that the timing node can follow.
-XMC1  vss   rbl   vss   vss  sky130_fd_pr__nfet_01v8 w=2.00 l=1.30 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMC2  vss   rblb  vss   vss  sky130_fd_pr__nfet_01v8 w=2.00 l=1.30 ad=0.580 as=0.580 pd=4.58 ps=4.58
 .ends rbl_precharge

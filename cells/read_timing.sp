@@ -26,7 +26,8 @@ XMN6  c1     done_r vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.244 
 * The low keeper is gated by clk, so the weak precharge pfet never fights
 * an nfet at sf 0 C. The long high keeper only holds against leakage.
 XMP7  ndone  clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
-XMN7  ndone  comp   vss    vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
+XMN7  ndone  comp   k2     vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58
+XMN7C k2     clk    vss    vss  sky130_fd_pr__nfet_01v8 w=2.00  l=0.15 ad=0.580  as=0.580  pd=4.58  ps=4.58 $ a sense amp still resetting never holds ndone low while clk is low
 XMP8  nd_b   ndone  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26  ps=2.26
 XMN8  nd_b   ndone  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42
 XMP9  ndone  nd_b   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=1.00 ad=0.122  as=0.122  pd=1.42  ps=1.42 $ leakage keeper
@@ -36,7 +37,9 @@ XMN10 k1     clk    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 
 * rde_b = nand(clk, ndone, rd)
 * clk is the late input at the start and ndone at the end, so they sit
 * nearest the output.
-XMP10 rde_b  clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
+XMP10A rde_b clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58 $ three fingers end the read at clk falling
+XMP10B rde_b clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
+XMP10C rde_b clk    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
 XMP11 rde_b  rd     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58
 XMP12 rde_b  ndone  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58 $ ends the read once the sense amps have decided
 XMP13 rde_b  ndone  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00  l=0.15 ad=0.290  as=0.290  pd=2.58  ps=2.58

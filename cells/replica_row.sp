@@ -14,26 +14,30 @@ XMP3  rsel   rsel_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 a
 XMP4  rsel   rsel_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN3  rsel   rsel_b vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* pull-down, cut and footer, half a row for eight read currents
-XMN6  rrwl   rsel   rfoot  vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half the row pull-down
-XMN7  rfoot  vdd    rmid   vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ half the cut, held on so x falls through
-XMN8  rmid   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 ad=2.320 as=2.320 pd=16.58 ps=16.58 $ half the footer
+* pull-down, cut and footer, three quarters of a row for twelve read currents
+XMN6   rrwl   rsel   rfoot  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three quarters of the row pull-down
+XMN7   rfoot  vdd    rmid   vss  sky130_fd_pr__nfet_01v8 w=12.00 l=0.15 ad=3.480 as=3.480 pd=24.58 ps=24.58 $ three quarters of the cut, held on so x falls through
+XMN8   rmid   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=12.00 l=0.15 ad=3.480 as=3.480 pd=24.58 ps=24.58 $ three quarters of the footer
 
-* pull-ups of the row driver, off in a read
-XMP6  rrwl   rsel   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP8  rrwl   rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores rrwl after the read
+* one of each pull-up of the row driver, off in a read
+XMP6   rrwl   rsel   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMP8   rrwl   rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores rrwl after the read
 
-* wire, half a row
-Cwire  rrwl   vss    9f
+* wire, three quarters of a row
+Cwire  rrwl   vss    13f
 
 * read devices of the stored zeros, off
 * The conducting half of each cell is the delay chain's read-device copies.
-XMO1  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO2  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO3  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO4  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO5  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO6  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO7  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO8  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO1   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO2   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO3   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO4   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO5   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO6   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO7   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO8   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO9   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO10  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO11  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO12  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 .ends replica_row

@@ -6,7 +6,7 @@
 * cut
 * The timing node x is this gate, so its fall ends the read current with
 * no edge in between.
-XMN1  foot   x      mid    vss  sky130_fd_pr__nfet_01v8 w=4.00  l=0.15 ad=1.160  as=1.160  pd=8.58   ps=8.58  $ 6 fF on x, 20 mV under 16 read currents at tt
+XMN1  foot   x      mid    vss  sky130_fd_pr__nfet_01v8 w=16.00 l=0.15 ad=4.640  as=4.640  pd=32.58  ps=32.58 $ wide, so the row stays low until x has fallen well below vdd at ss 0 C
 
 * footer
 XMN2  mid    rde    vss    vss  sky130_fd_pr__nfet_01v8 w=16.00 l=0.15 ad=4.640  as=4.640  pd=32.58  ps=32.58
