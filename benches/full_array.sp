@@ -5,6 +5,7 @@ sunretainsram full_array: calibration, checkerboard, inverse and next-cycle read
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_full.sp
+.include pin_driver.inc
 .include pattern_rig.inc
 .include full_array_stimulus.inc
 

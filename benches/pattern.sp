@@ -5,6 +5,7 @@ sunretainsram pattern: calibration, checkerboard, inverse and next-cycle reads, 
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_reduced.sp
+.include pin_driver.inc
 .include pattern_rig.inc
 .include pattern_stimulus.inc
 

@@ -3,15 +3,6 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Pin driver
-* ----------------------------------------------------------------------------
-* Plain inverter, edges under 2 ns into 30 fF at ss 0 C.
-.subckt pin_driver in out vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends pin_driver
-
-* ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 vvdd vdd 0 {vdd}
@@ -58,22 +49,22 @@ xcore clk ce we a0 a1 a2 a3
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 sunretainsram_core
 
 * dout loads: one kit buffer input each
-xload0 dout0 0 0 vbench vbench dl0 sky130_fd_sc_hd__buf_2
-xload1 dout1 0 0 vbench vbench dl1 sky130_fd_sc_hd__buf_2
-xload2 dout2 0 0 vbench vbench dl2 sky130_fd_sc_hd__buf_2
-xload3 dout3 0 0 vbench vbench dl3 sky130_fd_sc_hd__buf_2
-xload4 dout4 0 0 vbench vbench dl4 sky130_fd_sc_hd__buf_2
-xload5 dout5 0 0 vbench vbench dl5 sky130_fd_sc_hd__buf_2
-xload6 dout6 0 0 vbench vbench dl6 sky130_fd_sc_hd__buf_2
-xload7 dout7 0 0 vbench vbench dl7 sky130_fd_sc_hd__buf_2
-xload8 dout8 0 0 vbench vbench dl8 sky130_fd_sc_hd__buf_2
-xload9 dout9 0 0 vbench vbench dl9 sky130_fd_sc_hd__buf_2
-xload10 dout10 0 0 vbench vbench dl10 sky130_fd_sc_hd__buf_2
-xload11 dout11 0 0 vbench vbench dl11 sky130_fd_sc_hd__buf_2
-xload12 dout12 0 0 vbench vbench dl12 sky130_fd_sc_hd__buf_2
-xload13 dout13 0 0 vbench vbench dl13 sky130_fd_sc_hd__buf_2
-xload14 dout14 0 0 vbench vbench dl14 sky130_fd_sc_hd__buf_2
-xload15 dout15 0 0 vbench vbench dl15 sky130_fd_sc_hd__buf_2
+xload0 dout0 vbench 0 dout_load
+xload1 dout1 vbench 0 dout_load
+xload2 dout2 vbench 0 dout_load
+xload3 dout3 vbench 0 dout_load
+xload4 dout4 vbench 0 dout_load
+xload5 dout5 vbench 0 dout_load
+xload6 dout6 vbench 0 dout_load
+xload7 dout7 vbench 0 dout_load
+xload8 dout8 vbench 0 dout_load
+xload9 dout9 vbench 0 dout_load
+xload10 dout10 vbench 0 dout_load
+xload11 dout11 vbench 0 dout_load
+xload12 dout12 vbench 0 dout_load
+xload13 dout13 vbench 0 dout_load
+xload14 dout14 vbench 0 dout_load
+xload15 dout15 vbench 0 dout_load
 
 * ----------------------------------------------------------------------------
 * Controller in co-simulation
@@ -81,6 +72,7 @@ xload15 dout15 0 0 vbench vbench dl15 sky130_fd_sc_hd__buf_2
 * Buses are listed most significant bit first, as d_cosim orders them.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model to_volts dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model to_pin dac_bridge out_low={vdd} out_high=0 t_rise=1n t_fall=1n
 
 aclk_in [clk rst_n ce we a3 a2 a1 a0] [clk_d rst_d ce_d we_d a3_d a2_d a1_d a0_d] to_logic
 adin_in [din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0]
@@ -97,43 +89,46 @@ acontroller [clk_d rst_d ce_d we_d a3_d a2_d a1_d a0_d
 + chk7_d chk6_d chk5_d chk4_d chk3_d chk2_d chk1_d chk0_d
 + early7_d early6_d early5_d early4_d early3_d early2_d early1_d early0_d] wrap
 
-aout [ready_d cal_fail_d code2_d code1_d code0_d sel_d ce_cal_d we_cal_d ca3_d ca2_d ca1_d ca0_d
+aflags [ready_d cal_fail_d] [ready cal_fail] to_volts
+aout [code2_d code1_d code0_d sel_d ce_cal_d we_cal_d ca3_d ca2_d ca1_d ca0_d
 + cd15_d cd14_d cd13_d cd12_d cd11_d cd10_d cd9_d cd8_d cd7_d cd6_d cd5_d cd4_d cd3_d cd2_d cd1_d cd0_d]
-+ [ready cal_fail c2_b c1_b c0_b sel_b ce_b we_b ca3_b ca2_b ca1_b ca0_b
-+ cd15_b cd14_b cd13_b cd12_b cd11_b cd10_b cd9_b cd8_b cd7_b cd6_b cd5_b cd4_b cd3_b cd2_b cd1_b cd0_b] to_volts
++ [c2_b c1_b c0_b sel_b ce_b we_b ca3_b ca2_b ca1_b ca0_b
++ cd15_b cd14_b cd13_b cd12_b cd11_b cd10_b cd9_b cd8_b cd7_b cd6_b cd5_b cd4_b cd3_b cd2_b cd1_b cd0_b] to_pin
 ascore [err7_d err6_d err5_d err4_d err3_d err2_d err1_d err0_d
 + chk7_d chk6_d chk5_d chk4_d chk3_d chk2_d chk1_d chk0_d
 + early7_d early6_d early5_d early4_d early3_d early2_d early1_d early0_d]
 + [err7 err6 err5 err4 err3 err2 err1 err0 chk7 chk6 chk5 chk4 chk3 chk2 chk1 chk0
 + early7 early6 early5 early4 early3 early2 early1 early0] to_volts
 
-* controller outputs into the core through kit buffers
-xbuf_c0 c0_b 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-xbuf_c1 c1_b 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-xbuf_c2 c2_b 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xbuf_sel sel_b 0 0 vdd vdd cal_sel sky130_fd_sc_hd__buf_2
-xbuf_ce ce_b 0 0 vdd vdd cal_ce sky130_fd_sc_hd__buf_2
-xbuf_we we_b 0 0 vdd vdd cal_we sky130_fd_sc_hd__buf_2
-xbuf_ca0 ca0_b 0 0 vdd vdd cal_a0 sky130_fd_sc_hd__buf_2
-xbuf_ca1 ca1_b 0 0 vdd vdd cal_a1 sky130_fd_sc_hd__buf_2
-xbuf_ca2 ca2_b 0 0 vdd vdd cal_a2 sky130_fd_sc_hd__buf_2
-xbuf_ca3 ca3_b 0 0 vdd vdd cal_a3 sky130_fd_sc_hd__buf_2
-xbuf_cd0 cd0_b 0 0 vdd vdd cal_din0 sky130_fd_sc_hd__buf_2
-xbuf_cd1 cd1_b 0 0 vdd vdd cal_din1 sky130_fd_sc_hd__buf_2
-xbuf_cd2 cd2_b 0 0 vdd vdd cal_din2 sky130_fd_sc_hd__buf_2
-xbuf_cd3 cd3_b 0 0 vdd vdd cal_din3 sky130_fd_sc_hd__buf_2
-xbuf_cd4 cd4_b 0 0 vdd vdd cal_din4 sky130_fd_sc_hd__buf_2
-xbuf_cd5 cd5_b 0 0 vdd vdd cal_din5 sky130_fd_sc_hd__buf_2
-xbuf_cd6 cd6_b 0 0 vdd vdd cal_din6 sky130_fd_sc_hd__buf_2
-xbuf_cd7 cd7_b 0 0 vdd vdd cal_din7 sky130_fd_sc_hd__buf_2
-xbuf_cd8 cd8_b 0 0 vdd vdd cal_din8 sky130_fd_sc_hd__buf_2
-xbuf_cd9 cd9_b 0 0 vdd vdd cal_din9 sky130_fd_sc_hd__buf_2
-xbuf_cd10 cd10_b 0 0 vdd vdd cal_din10 sky130_fd_sc_hd__buf_2
-xbuf_cd11 cd11_b 0 0 vdd vdd cal_din11 sky130_fd_sc_hd__buf_2
-xbuf_cd12 cd12_b 0 0 vdd vdd cal_din12 sky130_fd_sc_hd__buf_2
-xbuf_cd13 cd13_b 0 0 vdd vdd cal_din13 sky130_fd_sc_hd__buf_2
-xbuf_cd14 cd14_b 0 0 vdd vdd cal_din14 sky130_fd_sc_hd__buf_2
-xbuf_cd15 cd15_b 0 0 vdd vdd cal_din15 sky130_fd_sc_hd__buf_2
+* Controller outputs reach the core through pin drivers from the macro
+* supply, so their bridges are inverted. ready and cal_fail feed only the
+* measures.
+xctl_c0 c0_b code0 vdd 0 pin_driver
+xctl_c1 c1_b code1 vdd 0 pin_driver
+xctl_c2 c2_b code2 vdd 0 pin_driver
+xctl_sel sel_b cal_sel vdd 0 pin_driver
+xctl_ce ce_b cal_ce vdd 0 pin_driver
+xctl_we we_b cal_we vdd 0 pin_driver
+xctl_ca0 ca0_b cal_a0 vdd 0 pin_driver
+xctl_ca1 ca1_b cal_a1 vdd 0 pin_driver
+xctl_ca2 ca2_b cal_a2 vdd 0 pin_driver
+xctl_ca3 ca3_b cal_a3 vdd 0 pin_driver
+xctl_cd0 cd0_b cal_din0 vdd 0 pin_driver
+xctl_cd1 cd1_b cal_din1 vdd 0 pin_driver
+xctl_cd2 cd2_b cal_din2 vdd 0 pin_driver
+xctl_cd3 cd3_b cal_din3 vdd 0 pin_driver
+xctl_cd4 cd4_b cal_din4 vdd 0 pin_driver
+xctl_cd5 cd5_b cal_din5 vdd 0 pin_driver
+xctl_cd6 cd6_b cal_din6 vdd 0 pin_driver
+xctl_cd7 cd7_b cal_din7 vdd 0 pin_driver
+xctl_cd8 cd8_b cal_din8 vdd 0 pin_driver
+xctl_cd9 cd9_b cal_din9 vdd 0 pin_driver
+xctl_cd10 cd10_b cal_din10 vdd 0 pin_driver
+xctl_cd11 cd11_b cal_din11 vdd 0 pin_driver
+xctl_cd12 cd12_b cal_din12 vdd 0 pin_driver
+xctl_cd13 cd13_b cal_din13 vdd 0 pin_driver
+xctl_cd14 cd14_b cal_din14 vdd 0 pin_driver
+xctl_cd15 cd15_b cal_din15 vdd 0 pin_driver
 
 .save v(clk) v(a0) v(a1) v(xcore.sae)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

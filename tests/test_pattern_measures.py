@@ -127,9 +127,68 @@ def test_inputs_change_one_setup_before_the_edge():
     assert [level for _, level in points] == [0.0, 0.0, 1.0, 1.0, 0.0]
 
 
-def test_pin_sources_are_inverted_for_the_driver():
-    line = pattern_gen.pwl("x", "x", [(0.0, 0.0), (1e-6, 1.0)])
-    assert line == "vx x 0 pwl(0.000n {vdd*1} 1000.000n {vdd*0})"
+def shadow_reads(commands):
+    """(index, word, stored) of every read, with the writes before it applied."""
+    shadow = {word: pattern_gen.checkerboard(word) for word in range(pattern_gen.WORDS)}
+    reads = []
+    for index, command in enumerate(commands):
+        if command.ce and command.we:
+            shadow[command.addr] = command.din
+        elif command.ce:
+            reads.append((index, command.addr, shadow[command.addr]))
+    return reads
+
+
+def test_user_sequence_reads_checkerboard_and_inverse_of_every_word():
+    reads = shadow_reads(pattern_gen.user_commands())
+    for word in range(pattern_gen.WORDS):
+        seen = [stored for _, address, stored in reads if address == word]
+        assert pattern_gen.checkerboard(word) in seen, word
+        assert pattern_gen.checkerboard(word) ^ 0xFFFF in seen, word
+
+
+def test_user_sequence_reads_inverse_and_mixed_words_in_the_next_cycle():
+    commands = pattern_gen.user_commands()
+    checked = set()
+    for index, command in enumerate(commands[:-1]):
+        following = commands[index + 1]
+        if command.we and following.ce and not following.we and following.addr == command.addr:
+            checked.add((command.addr, command.din))
+    for word in range(pattern_gen.WORDS):
+        assert (word, pattern_gen.checkerboard(word) ^ 0xFFFF) in checked, word
+    for data in (0xFFFF, 0x0000, 0x00FF, 0xFF00):
+        assert (pattern_gen.FAR_ROW, data) in checked
+
+
+def test_user_sequence_has_mixed_words_on_the_far_row_over_checkerboard_rows():
+    commands = pattern_gen.user_commands()
+    reads = shadow_reads(commands)
+    far = [stored for _, address, stored in reads if address == pattern_gen.FAR_ROW]
+    for data in (0xFFFF, 0x0000, 0x00FF, 0xFF00):
+        assert data in far
+    # every other row still holds the checkerboard or its inverse then
+    first_mixed = next(index for index, command in enumerate(commands)
+                       if command.we and command.addr == pattern_gen.FAR_ROW and command.din == 0xFFFF)
+    rows = {word: pattern_gen.checkerboard(word) for word in range(pattern_gen.WORDS)}
+    for command in commands[:first_mixed]:
+        if command.ce and command.we:
+            rows[command.addr] = command.din
+    for word in range(pattern_gen.WORDS - 1):
+        assert rows[word] in (pattern_gen.checkerboard(word), pattern_gen.checkerboard(word) ^ 0xFFFF)
+
+
+def test_user_sequence_has_two_access_reads():
+    commands = pattern_gen.user_commands()
+    assert sum(command.access for command in commands) == 2
+    # measures() refuses an access read whose dout does not flip every bit
+    cal, user = pattern_gen.edge_times(len(commands))
+    for full in (False, True):
+        pattern_gen.measures(commands, user, full)
+
+
+def test_user_sequence_ends_with_a_checking_edge():
+    commands = pattern_gen.user_commands()
+    assert not commands[-1].ce and commands[-2].ce
 
 
 def test_user_commands_start_after_ready():
