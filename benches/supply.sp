@@ -1,12 +1,12 @@
-sunretainsram supply: whole macro as transistors, controller as kit cells, bypass
+sunretainsram supply: core and controller with an ammeter a group, bypass, reads at 5 MHz
 * ----------------------------------------------------------------------------
-* supply.sp                   whole macro, bypass, reads at 5 MHz
+* supply.sp                    whole macro, bypass, reads at 5 MHz
 * ----------------------------------------------------------------------------
-.include ../cells/sunretainsram.sp
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_full.sp
 .include $ROOT/build/ctrl/sunretainsram_ctrl.spice
+.include pin_driver.inc
 .include macro_rig.inc
 .include supply_stimulus.inc
 .end
