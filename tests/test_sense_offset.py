@@ -66,3 +66,11 @@ def test_no_decision_fails(tmp_path):
     values = bench(tmp_path, decides=0, clean=False)
     assert values["offset_mv"] == 1000
     assert values["resolve_ns"] >= 1e9
+
+
+def test_missing_crossing_fails(tmp_path):
+    # r_b falls far too slowly to cross within the run
+    values = bench(tmp_path, offset=0.002, c_reset="1u", clean=False)
+    assert values["offset_mv"] == pytest.approx(2.0, abs=0.1)
+    assert values["zero_ns"] >= 1e9
+    assert values["resolve_ns"] >= 1e9
