@@ -79,6 +79,7 @@ def test_missing_ammeter_fails(tmp_path):
     values, log = run(group_deck(currents, missing="sense"), tmp_path)
     assert "sense_ua" not in values
     assert "array_ua" in values
+    assert "error" in log.lower()
 
 
 # ----------------------------------------------------------------------------
