@@ -13,13 +13,7 @@ column read: one column, write and read of a 1 and a 0, input latch
 * ------------------------------------------------------------------
 * Bench parts
 * ------------------------------------------------------------------
-* pin driver
-* Fingered, drains shared. A rising edge into 10 fF takes 2.1 ns (10 to
-* 90 %) at ss 0 C, where pfet_01v8 is near its threshold.
-.subckt pin_driver in out vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=60.0 l=0.15 ad=8.70 as=8.70 pd=61.16 ps=61.16
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.15 ad=2.90 as=2.90 pd=21.16 ps=21.16
-.ends pin_driver
+.include pin_driver.inc
 
 * unselected cell of the column, until sram8t_load is placed
 .subckt column_cell_load wwl wbl wblb rwl rbl rblb d db vdd vss

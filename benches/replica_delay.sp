@@ -13,11 +13,7 @@ replica delay: clk to rde, replica row and delay chain to sae, codes 0 to 7
 * ------------------------------------------------------------------
 * Bench parts
 * ------------------------------------------------------------------
-* pin driver, edges below 2 ns at ss 0 C into 15 fF
-.subckt pin_driver in out vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-.ends pin_driver
+.include pin_driver.inc
 
 * read devices and read bitline wire of one cell, until sram8t_load is placed
 .subckt bench_cell rwl rbl rblb d db vss
