@@ -2,82 +2,165 @@
 sunretainsram CPU record
 =========================
 
-Every figure below is the wall time of one ngspice run, which runs on one
-thread, taken from the first full sign-off run (`bash .ci/run` on a clean
-clone, eight cores, eight runs at once). Times of runs that shared the
-machine are longer than those of runs alone.
+Every run below is one ngspice process on one thread, started with
+``signoff sim`` on the schematic netlists (no extracted layout). The runs
+shared the eight-core machine with other simulations (load average about 10),
+so a run on an idle machine will be shorter. The CPU minutes are the ngspice
+process's own time, which stayed within a few seconds of its wall time.
 
-1. Benches
-==========
+1. Runs
+=======
 
-The table lists each bench against the plan's budget for one run.
+The table lists the runs made for this record, with the command that made
+each one. A pattern run at one corner also starts the mismatch samples and
+the 0.7 V run of its rows. Those were stopped, so each pattern figure is the
+nominal run alone.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 16 9 12 10 39
 
    * - Bench
-     - Runs
-     - Time a run
-     - Total
-     - Budget a run
-   * - cell_margins
-     - 150 (5 corners, 30 samples)
-     - 2 to 4 s
-     - 401 s
-     - 5 s
-   * - column_read
-     - 5
-     - 4 to 5 s
-     - 22 s
-     - none
-   * - replica_delay
-     - 5
-     - 46 to 64 s
-     - 244 s
-     - none
+     - Corners
+     - Samples
+     - Wall time
+     - CPU minutes
+     - Run
    * - pattern
-     - 8 (5 corners, 2 mismatch samples, 0.7 V)
-     - 1168 to 1618 s
-     - 11608 s
-     - 600 s
+     - tt_27C_0v80
+     - none
+     - 17.5 min
+     - 17.5
+     - ``signoff sim signoff/sunretainsram.toml pattern --corner
+       tt_27C_0v80`` with ``klu reltol=3e-3`` and trtol 1, before the cut.
+       Errors 0, split 583.4 mV, access 46.33 ns
+   * - pattern
+     - tt_27C_0v80
+     - none
+     - 12.7 min
+     - 12.7
+     - the same with ``set xtrtol=3`` (section 2) and ``--samples 0 -j 1``.
+       Errors 0, split 593.8 mV, access 46.23 ns
    * - full_array
-     - 1
-     - 2870 s
-     - 2870 s
-     - 1800 s
+     - tt_27C_0v80
+     - none
+     - 28.3 min
+     - 28.3
+     - ``signoff sim signoff/sunretainsram.toml full_array --corner
+       tt_27C_0v80 --samples 0 -j 1`` with ``set xtrtol=3``. Errors 0,
+       38 reads checked, code 1, peak memory 4.0 GB
+   * - sense_offset
+     - all five
+     - 30
+     - 2.4 to 2.6 min a corner, 12.4 min in all
+     - 2.3 at tt
+     - ``signoff sim signoff/sunretainsram.toml sense_offset --corner
+       NAME --samples 30 -j 1``, one corner at a time. The CPU time comes
+       from a repeat of the tt corner, which gave the same figures
+   * - column_read, replica_delay
+     - all five
+     - none
+     - 3.7 min for the ten runs
+     - 3.7
+     - ``signoff sim signoff/sunretainsram.toml column_read replica_delay
+       --corner`` (all five) ``-j 1``
    * - standby
-     - 1
-     - 107 s (run alone)
-     - 107 s
-     - 120 s
-   * - supply
-     - 1
-     - 615 s
-     - 615 s
-     - 180 s
+     - ff_70C_0v80
+     - none
+     - 30 min, stopped
+     - 30.0
+     - ``signoff sim signoff/sunretainsram.toml standby --corner
+       ff_70C_0v80 -j 1``. No result: signoff stopped the run at its
+       30 minute limit (design failure note on the standby time-out)
 
-The total is about 265 CPU minutes against the plan's 155. The sign-off run
-took 48 minutes on eight cores, and the standby run was lost to memory there
-(see the design failure note on it); runs are now limited to five at once,
-which puts the expected wall time near 60 minutes on this machine and about
-135 minutes on two cores, over the 120 minutes that CI allows there.
+The pattern runs at ss_0C_0v80, ff_70C_0v80, sf_0C_0v80 and fs_70C_0v80,
+its two mismatch samples and its 0.7 V run were not made with the new
+settings, nor were supply, cell_margins and the full sign-off. The CPU total
+of a sign-off run is therefore not measured here. The pattern run at tt takes
+12.7 minutes against the plan's 10, and the full array 28.3 minutes against
+25.
 
-2. Where the time goes
-======================
+2. Time points of the co-simulated benches
+==========================================
 
-A pattern run costs about 50 accepted time points at each clk edge, with
-four to five Newton iterations each, and about 10 ms an iteration for the
-2,600 devices of the reduced array and its periphery. The steps were cut as
-follows, each measured on a 10 us window of the pattern deck at tt:
+ngspice sets trtol to 1 in every deck that holds XSPICE devices, which makes
+its truncation error test seven times tighter than the default. The pattern
+and full_array decks hold the controller in co-simulation, so they took about
+120 accepted time points a 1 MHz calibration cycle. The start-up line
+``set xtrtol=3`` in the sign-off configuration sets trtol to 3 in those decks
+only, and cuts that to about 85.
 
-- KLU instead of Sparse: factor time 8.7 s to 0.9 s in a 3 us window.
-- A largest step of 100 ns between events.
-- Load cells with capacitors in place of their access devices: 1,125
-  devices fewer.
-- A relative tolerance of 3e-3: 28% fewer time points.
-- One calibration read a cycle instead of every other cycle: 111 calibration
-  cycles instead of 196.
+The relaxed settings were checked against a tight run on the first 28 us of
+the pattern run at tt_27C_0v80. That window holds the reset, the 17
+calibration writes of the checkerboard at 1 MHz and the first six reads.
+``benches/tolerance_window.py`` reruns the window from the run folder that
+``signoff sim`` wrote and compares every vdd/2 crossing of the saved nodes,
+and the read bitlines at each SAE, from 23 us on. Before the first read
+dout holds its power-up state, which settled differently from run to run.
+The table gives the result, with the tight run first.
 
-The pattern and full_array runs are still over budget. The next cuts are a
-shorter user sequence at the corners that only need errors, and fewer
-devices in the bench's kit buffers and pin drivers.
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 12 12 12
+
+   * - Options
+     - Accepted points
+     - Rejected points
+     - Analysis CPU
+     - Largest SAE shift
+     - Largest dout shift
+     - Largest bitline change at SAE
+   * - ``reltol=1e-3``, trtol 1 (tight)
+     - 5067
+     - 1638
+     - 226 s
+     -
+     -
+     -
+   * - ``reltol=3e-3``, trtol 1 (before)
+     - 3311
+     - 949
+     - 151 s
+     - 142 ps
+     - 149 ps
+     - 0.5 mV
+   * - ``reltol=3e-3``, trtol 3 (taken)
+     - 2306
+     - 386
+     - 97 s
+     - 237 ps
+     - 119 ps
+     - 9.0 mV
+   * - ``reltol=1e-3``, trtol 7
+     - 2524
+     - 450
+     - 102 s
+     - 529 ps
+     - 202 ps
+     - 8.2 mV
+   * - ``reltol=3e-3``, trtol 7
+     - 1827
+     - 159
+     - 86 s
+     - 785 ps
+     - 527 ps
+     - 29.9 mV
+
+Every read in the window gave the same data in all five runs. The bitline
+change at SAE comes from the SAE shift, because at tt the read bitlines are
+still falling at SAE. trtol 3 was taken, since it moves SAE and dout by a
+quarter of a nanosecond at most. trtol 7 with ``reltol=3e-3`` moves SAE by
+0.8 ns and the bitlines by 30 mV, which is too close to the 40 mV split
+limit. On the whole pattern run the split moved from 583.4 to 593.8 mV and
+the access from 46.33 to 46.23 ns.
+
+3. Other cuts
+=============
+
+The user sequence of the pattern and full_array benches reads the
+checkerboard, writes the inverse of each word and reads it in the next cycle,
+then writes and reads four mixed words on the far row in consecutive cycles.
+It has 61 cycles at 5 MHz after the 114 calibration cycles at 1 MHz. The
+controller's outputs reach the core through the bench's pin drivers in place
+of kit buffers. Calibration itself was not shortened, since its sequence is
+the controller's.
