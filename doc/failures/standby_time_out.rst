@@ -7,6 +7,12 @@ The standby bench at ff_70C_0v80 (schematic, whole macro, controller as kit
 cells) was stopped by ``signoff sim`` after 30 minutes without a result. The
 same bench took 107 s on the first macro.
 
+A rerun of the first microsecond alone (benches/tolerance_window.py on the
+same run folder, with ``.option acct``) had printed nothing and written no
+waveform after 8.5 minutes, and was stopped. So most of the time is spent
+before or near the start of the transient, not over the 16.8 us that the
+bench simulates.
+
 Cause
 -----
 Not found. Two things changed since the 107 s run, and no run has separated
@@ -19,5 +25,4 @@ sky130_fd_sc_hd__buf_2 in place of the whole cell.
 Fix
 ---
 None yet. The next run is the bench with the earlier rig on the present
-cells, then a short window of the present bench with ``.option acct`` to see
-whether time points or Newton iterations grow.
+cells, which separates the two changes.
