@@ -67,6 +67,14 @@ Xdrv_we   we_in   we   vbench 0 pin_driver
 Xdrv_p03  sel_in  p0_3 vbench 0 pin_driver
 Xdrv_p13  sel_in  p1_3 vbench 0 pin_driver
 
+* idle predecoded lines
+Vp0_0 p0_0 0 0
+Vp0_1 p0_1 0 0
+Vp0_2 p0_2 0 0
+Vp1_0 p1_0 0 0
+Vp1_1 p1_1 0 0
+Vp1_2 p1_2 0 0
+
 * one din pin a data latch, as in the macro
 Xdrv_din0  din_in  din0   vbench 0 pin_driver
 Xdrv_din1  din_in  din1   vbench 0 pin_driver
@@ -253,6 +261,7 @@ let wwl_ns = 1e3
 let clk_to_wwl_ns = 0
 let wwl_end_ns = 0
 let wle_after_wde_ns = 1e3
+let wle_before_clk_fall_ns = 1e3
 let driven_before_wwl_ns = 1e3
 let wde_after_wwl_ns = 1e3
 let latch_close_ns = 0
@@ -262,6 +271,17 @@ let flip_margin_ns = 1e3
 let replica_bitline_lag_ns = 1e3
 let replica_wwl_lag_ns = 1e3
 let restore_ns = 0
+
+* every far-row cell still holds its initial 0 before the first edge
+let start_errors = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let node = q$c
+  let level = -1
+  meas tran level find node at=195e-9
+  if level > 0.1 * rail or level < -0.5
+    let start_errors = start_errors + 1
+  end
+end
 
 let k = 0
 while k < 4
@@ -344,6 +364,10 @@ while k < 4
       let rise = (t_wwlr - t_clkr) * 1e9
       let wwl_end = (t_wwlf - t_clkr) * 1e9
       let lead = (t_wler - t_wder) * 1e9
+      let spare = (t_clkf - t_wler) * 1e9
+      if spare < wle_before_clk_fall_ns
+        let wle_before_clk_fall_ns = spare
+      end
       let driven = (t_wwlr10 - t_bl) * 1e9
       let lag = (t_wdef - t_wwlf10) * 1e9
       if width < wwl_ns
@@ -402,16 +426,22 @@ while k < 4
       end
     end
 
-    * flip and restore of the rising node, written cycles only
+    * flip when the two storage nodes cross, restore of the rising node
     if writes[k] > 0.5 and t_wwlr > 0 and t_wwlf > 0
       if bit > 0.5
         let node = q$c
+        let split = q$c - qb$c
       else
         let node = qb$c
+        let split = qb$c - q$c
       end
       let t_flip = -1
       let t_up = -1
-      meas tran t_flip when node=$&half rise=1 td=$&t_wwlr10
+      let before = 1
+      meas tran before find split at=$&t_wwlr10
+      if before < 0
+        meas tran t_flip when split=0 rise=1 td=$&t_wwlr10
+      end
       meas tran t_up when node=$&restored rise=1 td=$&t_wwlr10
       if t_flip > 0 and t_up > 0
         let flip = (t_flip - t_wwlr) * 1e9
@@ -442,6 +472,7 @@ if missing = 0 and driven_before_wwl_ns > 0 and wde_after_wwl_ns > 0 and flip_ma
   let wle_nested = 1
 end
 
+echo start_errors = $&start_errors
 echo write_errors = $&write_errors
 echo spurious_writes = $&spurious
 echo idle_row_wwl_mv = $&idle_row_wwl_mv
@@ -452,6 +483,7 @@ if missing = 0
   echo clk_to_wwl_ns = $&clk_to_wwl_ns
   echo wwl_end_ns = $&wwl_end_ns
   echo wle_after_wde_ns = $&wle_after_wde_ns
+  echo wle_before_clk_fall_ns = $&wle_before_clk_fall_ns
   echo driven_before_wwl_ns = $&driven_before_wwl_ns
   echo wde_after_wwl_ns = $&wde_after_wwl_ns
   echo latch_close_ns = $&latch_close_ns

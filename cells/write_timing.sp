@@ -112,7 +112,7 @@ XMP18E rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2
 XMP18F rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP18G rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP18H rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMN19  rwwl    rwwl_b  vss     vss  sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.652 as=0.652 pd=5.08 ps=5.08 $ three quarters of a row's 3 um
+XMN19  rwwl    rwwl_b  vss     vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of a row's 3 um, against the wire that the copy lacks
 
 * access gates of one row, 8 x 0.55/0.25 a cell
 XMC1   vss     rwwl    vss     vss  sky130_fd_pr__nfet_01v8 w=4.40 l=0.25 ad=1.276 as=1.276 pd=9.38 ps=9.38
