@@ -210,7 +210,7 @@ set num_threads=1
 save clk wde wle le le_b wwl0 wwl15 wbl0 wblb0 wbl15 wblb15 vdd
 save xwrite_timing.rdet xwrite_timing.rwwl
 save xcol0.xcell.q xcol0.xcell.qb xcol1.xcell.q xcol1.xcell.qb xcol2.xcell.q xcol2.xcell.qb xcol3.xcell.q xcol3.xcell.qb xcol4.xcell.q xcol4.xcell.qb xcol5.xcell.q xcol5.xcell.qb xcol6.xcell.q xcol6.xcell.qb xcol7.xcell.q xcol7.xcell.qb xcol8.xcell.q xcol8.xcell.qb xcol9.xcell.q xcol9.xcell.qb xcol10.xcell.q xcol10.xcell.qb xcol11.xcell.q xcol11.xcell.qb xcol12.xcell.q xcol12.xcell.qb xcol13.xcell.q xcol13.xcell.qb xcol14.xcell.q xcol14.xcell.qb xcol15.xcell.q xcol15.xcell.qb
-tran 0.1n 1000n 0 1n
+tran 0.1n 1100n 0 1n
 
 let rail = v(vdd)[0]
 let half = rail / 2
