@@ -23,11 +23,11 @@ The figure below shows one access through the macro.
   |    |  +---------------------+ ------> +-------------------------------------+
   |    +------------------------------------------^                ^ dout
   v          |            |          |                             |
- pulse_gen  predecoder x2, row_driver x16    write_driver x16 --WBL/WBLB--+
+ timing     predecoder x2, row_driver x16    write_driver x16 --WBL/WBLB--+
   | rde ---> rwl_footer (shared) ---RWL, WWL---> 16x16 sram8t_cell        |
   | rde ---> replica_row -> delay_chain -> sae      | RBL/RBLB            |
   |                                            |    v                    |
-  +--- precharge off, latch enable             +-> sense_amp x16 -> dout_latch x16
+  +--- precharge off, latch_enable             +-> sense_amp x16 -> dout_latch x16
 ```
 
 ## 2. Results
@@ -66,10 +66,21 @@ The project's own rows are listed below.
 | cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met, extracted cell |
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
-| write_pulse_nested | >= 1 | no write pulse at ss and sf | all five | replica_delay | pending |
+| write_pulse_nested | >= 1 | 1 | all five | write_path | met |
+| write_errors | 0 | 0 | all five | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 30 samples each | write_path | met |
+| write_wordline_end | <= 200 ns | 102.7 (ff) to 129.7 ns (sf) | all five | write_path | met |
 
-The calibrated code was 1 at every
-corner that calibrated. The replica_delay bench at tt gives 6.5 to 7.9 ns from rde to sae and a
+The write_path rows come from `signoff sim signoff/sunretainsram.toml write_path --corner CORNER
+--samples 0 -j 1` at each corner, and the mismatch row from `--samples 30 -j 1`, on the schematic
+periphery with the extracted bitcell. The write wordline ends at clk falling, so the clk high time
+has a least value. In those runs the write wordline enable rises 29.2 ns before clk falls at
+sf_0C_0v80 and 50.1 ns before it at ss_0C_0v80, and the cells flip 15.3 ns (sf) and 13.5 ns (ss)
+after the wordline rises. Over the 30 samples at ss_0C_0v80 the slowest flip took 17.6 ns, and
+the wordline fell no less than 30.1 ns after the last cell had flipped.
+
+The calibrated code was 1 at every corner that calibrated. The first macro's replica_delay bench,
+since removed with the pulse generator, gave at tt 6.5 to 7.9 ns from rde to sae and a
 split of 456 to 598 mV over codes 0 to 7 (plot below), far above the plan's 35 mV at code 0.
 
 ![delay and split against code](doc/plots/replica_delay_tt.png)
