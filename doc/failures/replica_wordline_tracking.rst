@@ -19,6 +19,7 @@ tt_27C_0v80, 4.4 ns at ss_0C_0v80 and 1.6 ns at ff_70C_0v80, but still leads it 
 sf_0C_0v80, where the pfet that lifts wwl_b sets the fall. The bitlines are still released
 22.7 ns after the far row's wordline there, because the detector, wde_on and wde_b stages follow
 the replica.
+
 Over 30 mismatch samples at ss_0C_0v80 the replica led the row by up to 1.4 ns, and wde still
 fell 15.2 ns or more after the far row's wordline. The replica lacks a wire of its own, and
 adding one is left open.
