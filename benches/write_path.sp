@@ -6,12 +6,7 @@ write path: write timing, latch enable, row and write drivers on 16 rows at 5 MH
 * ------------------------------------------------------------------
 * Bench parts
 * ------------------------------------------------------------------
-* pin driver, as in pattern_rig.inc
-* Plain inverter, edges under 2 ns into 30 fF at ss 0 C.
-.subckt pin_driver in out vdd vss
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends pin_driver
+.include pin_driver.inc
 
 * one column: write driver, 15 cell loads and the far-row cell
 * hi and lo set the checkerboard of the loads' read devices. Read
@@ -59,13 +54,10 @@ Vclk_in clk_in 0 pwl(0 {vdd} 200n {vdd} 200.5n 0 300n 0 300.5n {vdd}
 Vce_in  ce_in  0 pwl(0 {vdd} 175n {vdd} 175.5n 0)
 Vwe_in  we_in  0 pwl(0 {vdd} 175n {vdd} 175.5n 0 575n 0 575.5n {vdd} 775n {vdd} 775.5n 0)
 Vdin_in din_in 0 pwl(0 {vdd} 175n {vdd} 175.5n 0 375n 0 375.5n {vdd} 575n {vdd} 575.5n 0)
-Vsel_in sel_in 0 0
 
 Xdrv_clk  clk_in  clk  vbench 0 pin_driver
 Xdrv_ce   ce_in   ce   vbench 0 pin_driver
 Xdrv_we   we_in   we   vbench 0 pin_driver
-Xdrv_p03  sel_in  p0_3 vbench 0 pin_driver
-Xdrv_p13  sel_in  p1_3 vbench 0 pin_driver
 
 * one din pin a data latch, as in the macro
 Xdrv_din0  din_in  din0   vbench 0 pin_driver
@@ -122,24 +114,25 @@ Xlatch_enable clk vss wde le le_b vdd vss latch_enable
 * ------------------------------------------------------------------
 * Row drivers
 * ------------------------------------------------------------------
-* rde is held low, and the read footer is a kit nfet that stays off.
+* rde is held low, and the read footer is a kit nfet that stays off. Row 15
+* is the addressed row; every other row has a deselecting bit high.
 XMfoot foot vss vss vss sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 ad=2.320 as=2.320 pd=16.58 ps=16.58
-Xrow0   p0_0 p1_0 vss foot wle rwl0   wwl0   vdd vss row_driver
-Xrow1   p0_1 p1_0 vss foot wle rwl1   wwl1   vdd vss row_driver
-Xrow2   p0_2 p1_0 vss foot wle rwl2   wwl2   vdd vss row_driver
-Xrow3   p0_3 p1_0 vss foot wle rwl3   wwl3   vdd vss row_driver
-Xrow4   p0_0 p1_1 vss foot wle rwl4   wwl4   vdd vss row_driver
-Xrow5   p0_1 p1_1 vss foot wle rwl5   wwl5   vdd vss row_driver
-Xrow6   p0_2 p1_1 vss foot wle rwl6   wwl6   vdd vss row_driver
-Xrow7   p0_3 p1_1 vss foot wle rwl7   wwl7   vdd vss row_driver
-Xrow8   p0_0 p1_2 vss foot wle rwl8   wwl8   vdd vss row_driver
-Xrow9   p0_1 p1_2 vss foot wle rwl9   wwl9   vdd vss row_driver
-Xrow10  p0_2 p1_2 vss foot wle rwl10  wwl10  vdd vss row_driver
-Xrow11  p0_3 p1_2 vss foot wle rwl11  wwl11  vdd vss row_driver
-Xrow12  p0_0 p1_3 vss foot wle rwl12  wwl12  vdd vss row_driver
-Xrow13  p0_1 p1_3 vss foot wle rwl13  wwl13  vdd vss row_driver
-Xrow14  p0_2 p1_3 vss foot wle rwl14  wwl14  vdd vss row_driver
-Xrow15  p0_3 p1_3 vss foot wle rwl15  wwl15  vdd vss row_driver
+Xrow0   vdd vss vss vss clk vss foot wle rwl0   wwl0   vdd vss row_driver
+Xrow1   vdd vss vss vss clk vss foot wle rwl1   wwl1   vdd vss row_driver
+Xrow2   vdd vss vss vss clk vss foot wle rwl2   wwl2   vdd vss row_driver
+Xrow3   vdd vss vss vss clk vss foot wle rwl3   wwl3   vdd vss row_driver
+Xrow4   vdd vss vss vss clk vss foot wle rwl4   wwl4   vdd vss row_driver
+Xrow5   vdd vss vss vss clk vss foot wle rwl5   wwl5   vdd vss row_driver
+Xrow6   vdd vss vss vss clk vss foot wle rwl6   wwl6   vdd vss row_driver
+Xrow7   vdd vss vss vss clk vss foot wle rwl7   wwl7   vdd vss row_driver
+Xrow8   vdd vss vss vss clk vss foot wle rwl8   wwl8   vdd vss row_driver
+Xrow9   vdd vss vss vss clk vss foot wle rwl9   wwl9   vdd vss row_driver
+Xrow10  vdd vss vss vss clk vss foot wle rwl10  wwl10  vdd vss row_driver
+Xrow11  vdd vss vss vss clk vss foot wle rwl11  wwl11  vdd vss row_driver
+Xrow12  vdd vss vss vss clk vss foot wle rwl12  wwl12  vdd vss row_driver
+Xrow13  vdd vss vss vss clk vss foot wle rwl13  wwl13  vdd vss row_driver
+Xrow14  vdd vss vss vss clk vss foot wle rwl14  wwl14  vdd vss row_driver
+Xrow15  vss vss vss vss clk vss foot wle rwl15  wwl15  vdd vss row_driver
 
 * ------------------------------------------------------------------
 * Columns
@@ -202,7 +195,7 @@ set num_threads=1
 save clk wde wle le le_b wwl0 wwl15 wbl0 wblb0 wbl15 wblb15 vdd
 save xwrite_timing.rdet xwrite_timing.rwwl
 save xcol0.xcell.q xcol0.xcell.qb xcol1.xcell.q xcol1.xcell.qb xcol2.xcell.q xcol2.xcell.qb xcol3.xcell.q xcol3.xcell.qb xcol4.xcell.q xcol4.xcell.qb xcol5.xcell.q xcol5.xcell.qb xcol6.xcell.q xcol6.xcell.qb xcol7.xcell.q xcol7.xcell.qb xcol8.xcell.q xcol8.xcell.qb xcol9.xcell.q xcol9.xcell.qb xcol10.xcell.q xcol10.xcell.qb xcol11.xcell.q xcol11.xcell.qb xcol12.xcell.q xcol12.xcell.qb xcol13.xcell.q xcol13.xcell.qb xcol14.xcell.q xcol14.xcell.qb xcol15.xcell.q xcol15.xcell.qb
-tran 0.1n 1000n 0 1n
+tran 0.1n 1100n 0 1n
 
 let rail = v(vdd)[0]
 let half = rail / 2
@@ -253,6 +246,7 @@ let wwl_ns = 1e3
 let clk_to_wwl_ns = 0
 let wwl_end_ns = 0
 let wle_after_wde_ns = 1e3
+let wle_before_clk_fall_ns = 1e3
 let driven_before_wwl_ns = 1e3
 let wde_after_wwl_ns = 1e3
 let latch_close_ns = 0
@@ -262,6 +256,17 @@ let flip_margin_ns = 1e3
 let replica_bitline_lag_ns = 1e3
 let replica_wwl_lag_ns = 1e3
 let restore_ns = 0
+
+* every far-row cell still holds its initial 0 before the first edge
+let start_errors = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let node = q$c
+  let level = -1
+  meas tran level find node at=195e-9
+  if level > 0.1 * rail or level < -0.5
+    let start_errors = start_errors + 1
+  end
+end
 
 let k = 0
 while k < 4
@@ -344,6 +349,10 @@ while k < 4
       let rise = (t_wwlr - t_clkr) * 1e9
       let wwl_end = (t_wwlf - t_clkr) * 1e9
       let lead = (t_wler - t_wder) * 1e9
+      let spare = (t_clkf - t_wler) * 1e9
+      if spare < wle_before_clk_fall_ns
+        let wle_before_clk_fall_ns = spare
+      end
       let driven = (t_wwlr10 - t_bl) * 1e9
       let lag = (t_wdef - t_wwlf10) * 1e9
       if width < wwl_ns
@@ -402,16 +411,22 @@ while k < 4
       end
     end
 
-    * flip and restore of the rising node, written cycles only
+    * flip when the two storage nodes cross, restore of the rising node
     if writes[k] > 0.5 and t_wwlr > 0 and t_wwlf > 0
       if bit > 0.5
         let node = q$c
+        let split = q$c - qb$c
       else
         let node = qb$c
+        let split = qb$c - q$c
       end
       let t_flip = -1
       let t_up = -1
-      meas tran t_flip when node=$&half rise=1 td=$&t_wwlr10
+      let before = 1
+      meas tran before find split at=$&t_wwlr10
+      if before < 0
+        meas tran t_flip when split=0 rise=1 td=$&t_wwlr10
+      end
       meas tran t_up when node=$&restored rise=1 td=$&t_wwlr10
       if t_flip > 0 and t_up > 0
         let flip = (t_flip - t_wwlr) * 1e9
@@ -442,6 +457,7 @@ if missing = 0 and driven_before_wwl_ns > 0 and wde_after_wwl_ns > 0 and flip_ma
   let wle_nested = 1
 end
 
+echo start_errors = $&start_errors
 echo write_errors = $&write_errors
 echo spurious_writes = $&spurious
 echo idle_row_wwl_mv = $&idle_row_wwl_mv
@@ -452,6 +468,7 @@ if missing = 0
   echo clk_to_wwl_ns = $&clk_to_wwl_ns
   echo wwl_end_ns = $&wwl_end_ns
   echo wle_after_wde_ns = $&wle_after_wde_ns
+  echo wle_before_clk_fall_ns = $&wle_before_clk_fall_ns
   echo driven_before_wwl_ns = $&driven_before_wwl_ns
   echo wde_after_wwl_ns = $&wde_after_wwl_ns
   echo latch_close_ns = $&latch_close_ns
