@@ -15,9 +15,9 @@ XMP1G  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 
 XMP1H  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * read-device copies
-* x falls through twelve copies of the cell's read device into the
-* replica wordline, so it tracks the read bitlines at every corner and
-* sample.
+* x falls through ten copies of the cell's read device into the replica
+* wordline, so it tracks the read bitlines at every corner and sample.
+* Ten copies put code 0 near three sigma of the sense amp's offset.
 XMR1   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ as the cell's read device
 XMR2   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR3   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -28,8 +28,6 @@ XMR7   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 
 XMR8   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR9   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR10  x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR11  x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR12  x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * code load
 * Linear MIM units of 120 fF, one per 20 mV of split. A bit that is off

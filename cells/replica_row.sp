@@ -14,17 +14,17 @@ XMP3  rsel   rsel_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 a
 XMP4  rsel   rsel_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN3  rsel   rsel_b vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* pull-down, cut and footer, three quarters of a row for twelve read currents
-XMN6   rrwl   rsel   rfoot  vss  sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three quarters of the row pull-down
-XMN7   rfoot  vdd    rmid   vss  sky130_fd_pr__nfet_01v8 w=12.00 l=0.15 ad=3.480 as=3.480 pd=24.58 ps=24.58 $ three quarters of the cut, held on so x falls through
-XMN8   rmid   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=12.00 l=0.15 ad=3.480 as=3.480 pd=24.58 ps=24.58 $ three quarters of the footer
+* pull-down, cut and footer, scaled to ten read currents of a row's sixteen
+XMN6   rrwl   rsel   rfoot  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ 10/16 of the row pull-down
+XMN7   rfoot  vdd    rmid   vss  sky130_fd_pr__nfet_01v8 w=10.00 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ 10/16 of the cut, held on so x falls through
+XMN8   rmid   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=10.00 l=0.15 ad=2.900 as=2.900 pd=20.58 ps=20.58 $ 10/16 of the footer
 
 * one of each pull-up of the row driver, off in a read
 XMP6   rrwl   rsel   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP8   rrwl   rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores rrwl after the read
 
-* wire, three quarters of a row
-Cwire  rrwl   vss    13f
+* wire, 10/16 of a row
+Cwire  rrwl   vss    11f
 
 * read devices of the stored zeros, off
 * The conducting half of each cell is the delay chain's read-device copies.
@@ -38,6 +38,4 @@ XMO7   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 
 XMO8   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMO9   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMO10  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO11  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMO12  vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 .ends replica_row
