@@ -56,6 +56,7 @@ generate: build/loads/sram8t_load.sp
 	$(PYTHON) cells/gen_levels.py
 	$(PYTHON) benches/pattern_gen.py
 	$(PYTHON) benches/macro_gen.py
+	$(PYTHON) benches/read_path_gen.py
 	$(PYTHON) layout/tile_netlist.py
 	cp build/loads/sram8t_load.sp cells/sram8t_load.sp
 

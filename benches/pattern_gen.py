@@ -7,7 +7,7 @@
 Run from the repository root: python3 benches/pattern_gen.py. The output is
 committed beside this script and carries a generated banner.
 
-Calibration runs at 1 MHz. rst_n is held low across two clk edges, because
+Calibration runs at 2.5 MHz. rst_n is held low across two clk edges, because
 the controller's flops are reset asynchronously and its reset must meet a
 clock edge in a zero-delay simulation too. The controller raises ready on the
 111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
@@ -25,12 +25,12 @@ WORDS = 16
 FAR_ROW = 15
 FAR_COLUMN = 15
 
-CAL_PERIOD = 1000e-9
+CAL_PERIOD = 400e-9
 USER_PERIOD = 200e-9
 SETUP = 25e-9
 FIRST_EDGE = 0.5e-6
 RESET_EDGES = 2           # rst_n is low across two clk edges, as the datasheet asks
-RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * 1000e-9
+RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * CAL_PERIOD
 READY_EDGE = 111          # edges after the reset release, counted from 1
 CAL_EDGES = RESET_EDGES + READY_EDGE + 1
 IDLE_AFTER = 1            # the scoreboard checks the last read on this edge
@@ -101,7 +101,7 @@ def dout_seen(word, stored, full):
 # Time line
 # ----------------------------------------------------------------------------
 def edge_times(user_count):
-    """Rising clk edges: calibration at 1 MHz, then the user cycles at 5 MHz."""
+    """Rising clk edges: calibration at 2.5 MHz, then the user cycles at 5 MHz."""
     cal = [FIRST_EDGE + k * CAL_PERIOD for k in range(CAL_EDGES)]
     start = cal[-1] + CAL_PERIOD
     user = [start + k * USER_PERIOD for k in range(user_count)]

@@ -197,7 +197,7 @@ def chain(name, terms, how):
     return lines
 
 
-def main():
+def deck():
     sequence = cycles()
     edges = [FIRST_EDGE + k * PERIOD for k in range(len(sequence))]
     end = edges[-1] + PERIOD
@@ -208,8 +208,14 @@ def main():
     saved += [f"xcore.{line}{i}" for i in range(COLUMNS) for line in ("rbl", "rblb")]
     lines += ["* saved nodes"] + [".save " + " ".join(f"v({node})" for node in saved[k:k + 8])
                                   for k in range(0, len(saved), 8)]
+    # A read decides within a few ns on splits of 20 mV, so the step is
+    # held at 1 ns; a 20 ns step gave wrong words at tt.
     lines += ["* run", f".tran 0.1n {ns(end)} 0 1n", ".end"]
-    (HERE / "read_path.sp").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    (HERE / "read_path.sp").write_text(deck())
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ from pathlib import Path
 import gen_levels
 import macro_gen
 import pattern_gen
+import read_path_gen
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -32,3 +33,7 @@ def test_macro_stimulus_matches_script():
     for name, text in (("macro_rig.inc", macro_gen.rig()), ("standby_stimulus.inc", macro_gen.standby()),
                        ("supply_stimulus.inc", macro_gen.supply())):
         assert (ROOT / "benches" / name).read_text() == text, name
+
+
+def test_read_path_deck_matches_script():
+    assert (ROOT / "benches" / "read_path.sp").read_text() == read_path_gen.deck()
