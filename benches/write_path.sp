@@ -162,8 +162,6 @@ Cw_le   le   vss 15f
 Cw_le_b le_b vss 15f
 Cw_wde  wde  vss 10f
 Cw_wle  wle  vss 10f
-Cw_p03  p0_3 vss 8f
-Cw_p13  p1_3 vss 8f
 Cw_wwl0   wwl0   vss 8f
 Cw_wwl1   wwl1   vss 8f
 Cw_wwl2   wwl2   vss 8f

@@ -165,3 +165,121 @@ built.
        be stable from before rst_n rises until ready.
      - the controller bench with a release near the edge is not built yet
        and is in the pending list
+
+3. Review of the first transistor macro and of its revision
+===========================================================
+
+The first transistor macro was measured at the slow corners and its plan
+revised. Findings F1 to F11 are measured cases on that macro, G1 to G5 are
+cases worked by hand on the revision. The rebuilt read and write paths are
+covered as below; figures come from the schematic periphery with the
+extracted bitcell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The read current kept flowing 10 to 56 ns after SAE, and an idle
+       RWL fell to 154 mV at sf 0 C.
+     - blocks errors at sf 0 C
+     - The timing node x is the gate of the cut under the shared foot, so
+       it ends the read current itself.
+     - read_path floor_v and idle_rwl_v at every corner (rows
+       read_floor_code1, idle_rwl); pattern mixed words at every corner
+   * - F2
+     - Six pfet-limited edges in series; access about 128 ns at ss 0 C.
+     - blocks read_access
+     - Dynamic row select, NAND input latch, footer under rde, sae gated
+       by rde; every rising edge one pfet of 1 um fingers.
+     - read_path stage table (stage_*_ns) at every corner; read_access
+       at ss 0 C stays in the pending list
+   * - F3
+     - The write pulse came from a long-channel timer; no write at sf 0 C.
+     - blocks errors at ss and sf
+     - write_timing raises WWL over a tripped replica write bitline and
+       ends it at clk falling.
+     - write_path write_errors, wle_nested, wwl_end_ns at every corner and
+       30 mismatch samples at ss 0 C and fs 70 C
+   * - F4
+     - The latch enable was a three-pfet stack.
+     - blocks errors at sf 0 C
+     - latch_enable pulls le_b down through nfet stacks; the input latch
+       is built from NAND gates with no series pfet.
+     - column_read latch_errors at every corner; write_path latch timing
+   * - F5
+     - The replica started 8 ns before the selected row at ss 0 C.
+     - weakens R1
+     - The replica row is pulled down through a dummy row select and a
+       footer copy on rde, as a selected row is.
+     - read_path split against code at every corner
+   * - F6
+     - Calibration never left code 0 (456 mV at code 0).
+     - weakens the technique
+     - Ten read-device copies discharge x; code units are 120 fF MIM
+       capacitors on x.
+     - read_path split_mv_k0 to split_mv_k7 at every corner (18.6 mV at
+       code 0 and 29 to 36 mV a step at tt)
+   * - F7
+     - Supply 19.0 uA against 8 uA.
+     - blocks supply_current
+     - Small-swing reads, a replica of ten read currents, group ammeters.
+     - supply at tt with group figures
+   * - F8
+     - Block benches carried hand copies of loads.
+     - weakens every block row
+     - Block benches instantiate sram8t_cell, sram8t_load and the column;
+       one pin driver include serves every bench.
+     - the block benches; ``test_benches``
+   * - F9
+     - CI took 265 CPU minutes.
+     - blocks landing
+     - Calibration clock in the pattern benches at 2.5 MHz, a shorter user
+       sequence and trtol 3 for the co-simulated benches.
+     - the CPU record of the CI run
+   * - F10
+     - The 0.42/0.15 read device spread the split over a decade.
+     - blocks bitline_split with mismatch
+     - Read devices and their copies are 1.0/0.30; the sense amp's pair is
+       3/0.5.
+     - pattern_mismatch at tt; sense_offset with 30 samples at every corner
+   * - F11
+     - Wide pfets drawn as one gate carried 40% of the current per um.
+     - weakens F2
+     - Every pfet that drives an edge is drawn as 1 um fingers, each its
+       own instance.
+     - read_path stage table at ss 0 C and sf 0 C
+   * - G1
+     - A cut that waits for SAE cannot bound the swing at sf 0 C.
+     - blocks errors on mixed words
+     - The cut's gate is x; SAE follows three stages later.
+     - read_path floor_v and idle_rwl_v at sf 0 C
+   * - G2
+     - Ending RDEN at SAE equalises the bitlines before the sense amps
+       decide.
+     - blocks errors
+     - rde ends only when the far column's sense amp has decided (ndone)
+       or clk falls.
+     - read_path read_errors at every corner; sense_resolve with 30
+       samples at every corner
+   * - G3
+     - The CPU budget had no means and did not fit 2 cores.
+     - blocks landing
+     - Runs timed first, then cut (see F9).
+     - the CPU record of the CI run
+   * - G4
+     - The lvt allowance and the wider pfets exceed the leakage limit.
+     - blocks standby_leakage
+     - No lvt pfet in the macro; the standby bench reports each group.
+     - standby at ff 70 C with group figures
+   * - G5
+     - Write drivers released together with WWL upset the written row.
+     - corrupts a word at fs 70 C
+     - wde falls only after a replica of the row's wordline stage has
+       fallen.
+     - write_path wde_after_wwl_ns at every corner; pattern at fs 70 C

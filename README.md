@@ -22,12 +22,12 @@ The figure below shows one access through the macro.
   |    |  | port mux            |  code   | reset sync, calibration, bypass     |
   |    |  +---------------------+ ------> +-------------------------------------+
   |    +------------------------------------------^                ^ dout
-  v          |            |          |                             |
- timing     predecoder x2, row_driver x16    write_driver x16 --WBL/WBLB--+
-  | rde ---> rwl_footer (shared) ---RWL, WWL---> 16x16 sram8t_cell        |
-  | rde ---> replica_row -> delay_chain -> sae      | RBL/RBLB            |
-  |                                            |    v                    |
-  +--- precharge off, latch_enable             +-> sense_amp x16 -> dout_latch x16
+  v          | a_l, a_lb                                           |
+ read_timing, row_driver x16 (dynamic select)   write_driver x16 --WBL/WBLB--+
+ write_timing | rde -> rwl_footer (cut gate x) --RWL, WWL--> 16x16 sram8t_cell  |
+ latch_enable | rde -> replica_row -> delay_chain (x, sae)   | RBL/RBLB        |
+  |                                              |           v                 |
+  +--- le, wde, wle                              +-> sense_amp x16 -> dout_latch x16
 ```
 
 ## 2. Results
