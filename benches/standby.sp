@@ -1,7 +1,8 @@
-sunretainsram standby: core and controller with an ammeter a group, bypass, clock stopped
+sunretainsram standby: whole macro as transistors, controller as kit cells, bypass
 * ----------------------------------------------------------------------------
-* standby.sp                   whole macro, bypass, clock stopped
+* standby.sp                  whole macro, bypass, clock stopped
 * ----------------------------------------------------------------------------
+.include ../cells/sunretainsram.sp
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_full.sp

@@ -1,7 +1,8 @@
-sunretainsram supply: core and controller with an ammeter a group, bypass, reads at 5 MHz
+sunretainsram supply: whole macro as transistors, controller as kit cells, bypass
 * ----------------------------------------------------------------------------
-* supply.sp                    whole macro, bypass, reads at 5 MHz
+* supply.sp                   whole macro, bypass, reads at 5 MHz
 * ----------------------------------------------------------------------------
+.include ../cells/sunretainsram.sp
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_full.sp

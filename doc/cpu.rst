@@ -70,8 +70,16 @@ nominal run alone.
      - 30 min, stopped
      - 30.0
      - ``signoff sim signoff/sunretainsram.toml standby --corner
-       ff_70C_0v80 -j 1``. No result: signoff stopped the run at its
-       30 minute limit (design failure note on the standby time-out)
+       ff_70C_0v80 -j 1`` on the rig with an ammeter a group. No result:
+       signoff stopped the run at its 30 minute limit (design failure note
+       on the standby time-out)
+   * - standby
+     - ff_70C_0v80
+     - none
+     - about 3 min
+     - about 3
+     - the same command with ``--samples 0`` on the macro top with the
+       shared pin driver, as committed. 0.842 uA
 
 The pattern runs at ss_0C_0v80, ff_70C_0v80, sf_0C_0v80 and fs_70C_0v80,
 its two mismatch samples and its 0.7 V run were not made with the new

@@ -15,14 +15,21 @@ bench simulates.
 
 Cause
 -----
-Not found. Two things changed since the 107 s run, and no run has separated
-them. The core now has a supply port for each block group and new bitcell
-sizes. The bench's rig now connects the core and the controller itself, with
-an ammeter on each group's supply, takes its pin drivers from
-benches/pin_driver.inc, and loads dout with the input stage of
-sky130_fd_sc_hd__buf_2 in place of the whole cell.
+The rig that connects the core and the controller directly, with a 0 V
+source on each block group's supply, in place of the macro top. Why that
+rig stalls the start of a uic transient is not found yet. The core's new
+supply ports and bitcell sizes are not the cause, nor are the shared pin
+driver and the lighter dout load (runs below).
 
 Fix
 ---
-None yet. The next run is the bench with the earlier rig on the present
-cells, which separates the two changes.
+Four runs of the standby deck at ff_70C_0v80 separated the changes. The
+bench on the present core with the macro top and its old pin drivers gave
+0.842 uA in about three minutes. The rig with an ammeter a group gave no
+result within 5 and 7 minutes, once with the shared pin driver and the
+lighter dout load and once with the old driver and the kit buffer as load, so the stall comes with that
+rig: the core and controller connected directly, with a 0 V source on each
+group's supply. The rig with the shared pin driver and the macro top gave
+0.842 uA again. The supply and standby benches therefore keep the macro
+top, and the group currents stay open in the pending list until the stall
+is understood.

@@ -37,23 +37,23 @@ Rows that are not met, or not built, stand in `signoff/pending` with their reaso
 
 The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) come from the extracted
 layout of the bitcell, by `signoff sim signoff/sunretainsram.toml cell_margins --corner CORNER
---samples 30 -j 2` at the corner shown. Every other figure comes from the schematic with
-estimated wire loads, from the first full sign-off run (`bash .ci/run` on a clean clone), except
-standby, which that run lost to memory and which is taken from `signoff sim ... standby
---corner ff_70C_0v80` of the same netlists. Those runs predate the drawn cell and the extracted
-cell load and have not been repeated.
+--samples 30 -j 2` at the corner shown. The pattern rows at tt, full_array and standby come from
+`signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs on the present netlists (the
+schematic periphery with the extracted cell load and estimated wire loads; pattern with
+`--samples 2 -j 3`). The other figures come from the first full sign-off run (`bash .ci/run` on
+a clean clone), which predates the drawn cell and the extracted cell load.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
 | hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met, extracted cell |
-| pattern_errors | 0 | 0 at tt, ff, fs; 72 at ss; 65 at sf | all five | pattern | pending |
-| pattern_mismatch | 0 | 0 in both samples | tt_27C_0v80 | pattern | met |
-| bitline_split | >= 40 mV | 496 (tt), 395 (ff), 221 (fs), -794 (sf), none (ss) | all five | pattern | pending |
-| read_access | <= 60 ns | not measured (46.9 ns at tt) | ss_0C_0v80 | pattern | pending |
+| pattern_errors | 0 | 0 at tt (this netlist); 0 at ff, fs, 72 at ss, 65 at sf (first sign-off run) | all five | pattern | pending |
+| pattern_mismatch | 0 | 0 in both samples (splits 256 and 445 mV) | tt_27C_0v80 | pattern | met |
+| bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
+| read_access | <= 60 ns | not measured (46.1 ns at tt) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0 | tt_27C_0v80 | full_array | met |
-| standby_leakage | <= 1.5 uA | 0.838 uA | ff_70C_0v80 | standby | met |
+| standby_leakage | <= 1.5 uA | 0.842 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 19.0 uA | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | 62 errors | tt_27C_0v80, 0.7 V | pattern | printed only |
@@ -67,6 +67,14 @@ The project's own rows are listed below.
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
 | write_pulse_nested | >= 1 | no write pulse at ss and sf | all five | replica_delay | pending |
+| sense_offset, sigma | <= 8 mV | 5.77 (ss) to 6.81 mV (ff) | all five, 30 samples each | sense_offset | met |
+| sense_resolve, every sample | <= 6 ns | 2.37 (ff) to 5.84 ns (ss) | all five, 30 samples each | sense_offset | met |
+
+The sense_offset rows come from `signoff sim signoff/sunretainsram.toml sense_offset --corner
+CORNER --samples 30 -j 1` at each corner (schematic sense amp and output latch). The StrongARM
+sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the difference finds the
+input that flips each sample; the resolution time is SAE at 50% to the deciding output at 50% for
+40 mV either way.
 
 The calibrated code was 1 at every
 corner that calibrated. The replica_delay bench at tt gives 6.5 to 7.9 ns from rde to sae and a
