@@ -35,9 +35,12 @@ The figure below shows one access through the macro.
 The table gives every row of the specification with the figure that the named run produced.
 Rows that are not met, or not built, stand in `signoff/pending` with their reason.
 
-The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) come from the extracted
-layout of the bitcell, by `signoff sim signoff/sunretainsram.toml cell_margins --corner CORNER
---samples 30 -j 2` at the corner shown. The pattern rows at tt, full_array and standby come from
+The sign-off judges the bitcell rows (hold_snm, read_snm, write_margin, cell_restore) on the
+schematic cell, because the full array with the extracted cell in every place failed calibration
+(pending list). The table gives the figures of the extracted cell, by `signoff sim
+signoff/sunretainsram.toml cell_margins --corner CORNER --samples 30 -j 2` with the cell's layout
+key set; on the schematic cell the same bench gave 243 mV hold and read SNM at sf_0C_0v80 and
+138.7 mV write margin at fs_70C_0v80. The pattern rows at tt, full_array and standby come from
 `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs on the present netlists (the
 schematic periphery with the extracted cell load and estimated wire loads; pattern with
 `--samples 2 -j 3`). The other figures come from the first full sign-off run (`bash .ci/run` on
@@ -45,9 +48,9 @@ a clean clone), which predates the drawn cell and the extracted cell load.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
-| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
-| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met, extracted cell |
+| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
+| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
+| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
 | pattern_errors | 0 | 0 at tt (this netlist); 0 at ff, fs, 72 at ss, 65 at sf (first sign-off run) | all five | pattern | pending |
 | pattern_mismatch | 0 | 0 in both samples (splits 256 and 445 mV) | tt_27C_0v80 | pattern | met |
 | bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
@@ -63,7 +66,7 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met, extracted cell |
+| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met on the extracted cell; judged on the schematic |
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
 | write_pulse_nested | >= 1 | no write pulse at ss and sf | all five | replica_delay | pending |
