@@ -40,10 +40,10 @@ schematic cell, because the full array with the extracted cell in every place fa
 (pending list). The table gives the figures of the extracted cell, by `signoff sim
 signoff/sunretainsram.toml cell_margins --corner CORNER --samples 30 -j 2` with the cell's layout
 key set; on the schematic cell the same bench gave 243 mV hold and read SNM at sf_0C_0v80 and
-138.7 mV write margin at fs_70C_0v80. The pattern rows at tt, full_array and standby come from
-`signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs on the present netlists (the
-schematic periphery with the extracted cell load and estimated wire loads; pattern with
-`--samples 2 -j 3`). The other figures come from the first full sign-off run (`bash .ci/run` on
+138.7 mV write margin at fs_70C_0v80. The pattern rows at tt, the second full_array figure and standby come from
+`signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs with the extracted cell in the
+macro (the schematic periphery, the extracted cell load and estimated wire loads; pattern with
+`--samples 2 -j 3`), before the macro went back to the schematic cell. The other figures come from the first full sign-off run (`bash .ci/run` on
 a clean clone), which predates the drawn cell and the extracted cell load.
 
 | Row | Limit | Figure | Corner | Bench | Status |
@@ -55,7 +55,7 @@ a clean clone), which predates the drawn cell and the extracted cell load.
 | pattern_mismatch | 0 | 0 in both samples (splits 256 and 445 mV) | tt_27C_0v80 | pattern | met |
 | bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
 | read_access | <= 60 ns | not measured (46.1 ns at tt) | ss_0C_0v80 | pattern | pending |
-| full_array_errors | 0 | 0 | tt_27C_0v80 | full_array | met |
+| full_array_errors | 0 | 0 on the schematic cell (first sign-off run); 32, cal_fail, with the extracted cell in every place | tt_27C_0v80 | full_array | met on the schematic cell |
 | standby_leakage | <= 1.5 uA | 0.842 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 19.0 uA | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
