@@ -35,25 +35,28 @@ The figure below shows one access through the macro.
 The table gives every row of the specification with the figure that the named run produced.
 Rows that are not met, or not built, stand in `signoff/pending` with their reason.
 
-The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) come from the extracted
-layout of the bitcell, by `signoff sim signoff/sunretainsram.toml cell_margins --corner CORNER
---samples 30 -j 2` at the corner shown. Every other figure comes from the schematic with
-estimated wire loads, from the first full sign-off run (`bash .ci/run` on a clean clone), except
-standby, which that run lost to memory and which is taken from `signoff sim ... standby
---corner ff_70C_0v80` of the same netlists. Those runs predate the drawn cell and the extracted
-cell load and have not been repeated.
+The sign-off judges the bitcell rows (hold_snm, read_snm, write_margin, cell_restore) on the
+schematic cell, because the full array with the extracted cell in every place failed calibration
+(pending list). The table gives the figures of the extracted cell, by `signoff sim
+signoff/sunretainsram.toml cell_margins --corner CORNER --samples 30 -j 2` with the cell's layout
+key set; on the schematic cell the same bench gave 243 mV hold and read SNM at sf_0C_0v80 and
+138.7 mV write margin at fs_70C_0v80. The pattern rows at tt, the second full_array figure and standby come from
+`signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs with the extracted cell in the
+macro (the schematic periphery, the extracted cell load and estimated wire loads; pattern with
+`--samples 2 -j 3`), before the macro went back to the schematic cell. The other figures come from the first full sign-off run (`bash .ci/run` on
+a clean clone), which predates the drawn cell and the extracted cell load.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
-| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met, extracted cell |
-| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met, extracted cell |
-| pattern_errors | 0 | 0 at tt, ff, fs; 72 at ss; 65 at sf | all five | pattern | pending |
-| pattern_mismatch | 0 | 0 in both samples | tt_27C_0v80 | pattern | met |
-| bitline_split | >= 40 mV | 496 (tt), 395 (ff), 221 (fs), -794 (sf), none (ss) | all five | pattern | pending |
-| read_access | <= 60 ns | not measured (46.9 ns at tt) | ss_0C_0v80 | pattern | pending |
-| full_array_errors | 0 | 0 | tt_27C_0v80 | full_array | met |
-| standby_leakage | <= 1.5 uA | 0.838 uA | ff_70C_0v80 | standby | met |
+| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
+| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
+| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
+| pattern_errors | 0 | 0 at tt (this netlist); 0 at ff, fs, 72 at ss, 65 at sf (first sign-off run) | all five | pattern | pending |
+| pattern_mismatch | 0 | 0 in both samples (splits 256 and 445 mV) | tt_27C_0v80 | pattern | met |
+| bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
+| read_access | <= 60 ns | not measured (46.1 ns at tt) | ss_0C_0v80 | pattern | pending |
+| full_array_errors | 0 | 0 on the schematic cell (first sign-off run); 32, cal_fail, with the extracted cell in every place | tt_27C_0v80 | full_array | met on the schematic cell |
+| standby_leakage | <= 1.5 uA | 0.842 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 19.0 uA | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | 62 errors | tt_27C_0v80, 0.7 V | pattern | printed only |
@@ -63,13 +66,21 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met, extracted cell |
+| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met on the extracted cell; judged on the schematic |
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
 | write_pulse_nested | >= 1 | 1 | all five | write_path | met |
 | write_errors | 0 | 0 | all five | write_path | met |
 | write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 30 samples each | write_path | met |
 | write_wordline_end | <= 200 ns | 102.7 (ff) to 129.7 ns (sf) | all five | write_path | met |
+| sense_offset, sigma | <= 8 mV | 5.77 (ss) to 6.81 mV (ff) | all five, 30 samples each | sense_offset | met |
+| sense_resolve, every sample | <= 6 ns | 2.37 (ff) to 5.84 ns (ss) | all five, 30 samples each | sense_offset | met |
+
+The sense_offset rows come from `signoff sim signoff/sunretainsram.toml sense_offset --corner
+CORNER --samples 30 -j 1` at each corner (schematic sense amp and output latch). The StrongARM
+sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the difference finds the
+input that flips each sample; the resolution time is SAE at 50% to the deciding output at 50% for
+40 mV either way.
 
 The write_path rows come from `signoff sim signoff/sunretainsram.toml write_path --corner CORNER
 --samples 0 -j 1` at each corner, and the mismatch row from `--samples 30 -j 1`, on the schematic
