@@ -51,8 +51,8 @@ a clean clone), which predates the drawn cell and the extracted cell load.
 | hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
-| pattern_errors | 0 | 0 at tt (this netlist); 0 at ff, fs, 72 at ss, 65 at sf (first sign-off run) | all five | pattern | pending |
-| pattern_mismatch | 0 | 0 in both samples (splits 256 and 445 mV) | tt_27C_0v80 | pattern | met |
+| pattern_errors | 0 | no value at tt (schematic cell), 0 at tt with the extracted cell; 0 at ff, fs, 72 at ss, 65 at sf (first sign-off run) | all five | pattern | pending |
+| pattern_mismatch | 0 | 1 in sample 1, 0 in sample 2 (schematic cell); 0 in both with the extracted cell in the macro | tt_27C_0v80 | pattern | pending |
 | bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
 | read_access | <= 60 ns | not measured (46.1 ns at tt) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0 on the schematic cell (first sign-off run); 32, cal_fail, with the extracted cell in every place | tt_27C_0v80 | full_array | met on the schematic cell |
