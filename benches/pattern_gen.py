@@ -27,7 +27,7 @@ FAR_COLUMN = 15
 
 CAL_PERIOD = 400e-9
 USER_PERIOD = 200e-9
-SETUP = 25e-9
+SETUP = 40e-9             # the address pin reaches the latch output in 29 ns at sf 0 C
 FIRST_EDGE = 0.5e-6
 RESET_EDGES = 2           # rst_n is low across two clk edges, as the datasheet asks
 RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * CAL_PERIOD

@@ -3,7 +3,9 @@
 # read_path_gen.py             writes the read path block bench
 # ----------------------------------------------------------------------------
 """Write benches/read_path.sp: the macro core without its controller, the far
-row read at each delay code after a read of its neighbour.
+row read at each delay code after a read of its neighbour. The codes that
+calibration gives run at 5 MHz, codes 3 to 5 at the 2.5 MHz calibration
+clock and codes 6 and 7 at 1.25 MHz.
 
 Run from the repository root: python3 benches/read_path_gen.py. The output is
 committed beside this script and carries a generated banner.
@@ -19,13 +21,15 @@ NEIGHBOUR = 14
 FAR_COLUMN = 15
 CODES = range(8)
 
-PERIOD = 200e-9
-HIGH = 100e-9
+USER_PERIOD = 200e-9   # 5 MHz, for the codes that calibration gives
+CAL_PERIOD = 400e-9    # 2.5 MHz, the calibration clock, for the longer codes
+SLOW_PERIOD = 800e-9   # codes 6 and 7 outlast a 200 ns clk high time at ss 0 C
+USER_CODES = range(3)
+CAL_CODES = range(3, 6)
 SETUP = 50e-9          # long enough at every corner, so the read path is judged alone
 EDGE = 0.5e-9
 FIRST_EDGE = 300e-9
-WINDOW = 60e-9         # a read's measures look this far after its edge
-SAMPLE = 190e-9        # dout is sampled this long after the edge
+SAMPLE_BEFORE = 10e-9  # dout is sampled this long before the next edge
 
 
 def checkerboard_bit(row, column):
@@ -40,12 +44,26 @@ def ns(t):
     return f"{t * 1e9:.3f}n"
 
 
+def period(code):
+    if code in USER_CODES:
+        return USER_PERIOD
+    return CAL_PERIOD if code in CAL_CODES else SLOW_PERIOD
+
+
 def cycles():
     """Reads of the neighbour then the far row, each pair at one code."""
     out = []
     for code in CODES:
         out += [(NEIGHBOUR, code), (FAR_ROW, code)]
     return out
+
+
+def edges_of(sequence):
+    edges, t = [], FIRST_EDGE
+    for _, code in sequence:
+        edges.append(t)
+        t += period(code)
+    return edges, t
 
 
 def pwl(name, points):
@@ -64,10 +82,25 @@ def levels(values, edges):
     return points
 
 
-def clock(edges):
+def clock(sequence, edges):
     points = [(0.0, 0)]
-    for t in edges:
-        points += [(t, 0), (t + EDGE, 1), (t + HIGH, 1), (t + HIGH + EDGE, 0)]
+    for (_, code), t in zip(sequence, edges):
+        high = period(code) / 2
+        points += [(t, 0), (t + EDGE, 1), (t + high, 1), (t + high + EDGE, 0)]
+    return points
+
+
+def code_levels(bit, sequence, edges):
+    """The controller changes the code a cycle ahead of its first read, so
+    the pins change at the clk fall after the last read at the old code."""
+    last = sequence[0][1] >> bit & 1
+    points = [(0.0, last)]
+    for index in range(1, len(sequence)):
+        value = sequence[index][1] >> bit & 1
+        if value != last:
+            change = edges[index - 1] + period(sequence[index - 1][1]) / 2 + EDGE
+            points += [(change, last), (change + EDGE, value)]
+            last = value
     return points
 
 
@@ -109,13 +142,13 @@ def circuit():
 
 def stimulus(sequence, edges):
     lines = ["* pins"]
-    lines.append(pwl("clk", clock(edges)))
+    lines.append(pwl("clk", clock(sequence, edges)))
     lines.append(pwl("ce", [(0.0, 1)]))
     lines.append(pwl("we", [(0.0, 0)]))
     for bit in range(4):
         lines.append(pwl(f"a{bit}", levels([row >> bit & 1 for row, _ in sequence], edges)))
     for bit in range(3):
-        lines.append(pwl(f"c{bit}", levels([code >> bit & 1 for _, code in sequence], edges)))
+        lines.append(pwl(f"c{bit}", code_levels(bit, sequence, edges)))
     return lines
 
 
@@ -124,9 +157,11 @@ def measures(sequence, edges):
     errors = []
     for index, ((row, code), t) in enumerate(zip(sequence, edges)):
         expected = word(row)
+        high = period(code) / 2
+        sample = t + period(code) - SAMPLE_BEFORE
         for bit in range(COLUMNS):
             name = f"d{index}_{bit}"
-            lines.append(f".meas tran {name} find v(dout{bit}) at={ns(t + SAMPLE)}")
+            lines.append(f".meas tran {name} find v(dout{bit}) at={ns(sample)}")
             want = "<" if expected >> bit & 1 == 0 else ">"
             errors.append(f"({name} {'>' if want == '<' else '<'} vdd/2)")
         if row != FAR_ROW:
@@ -148,14 +183,14 @@ def measures(sequence, edges):
                 lines.append(f".meas tran {line}_{tag}_{column} find v(xcore.{line}{column}) "
                              f"when v(xcore.sae)={{vdd/2}} rise=1 td={td}")
                 lines.append(f".meas tran min_{line}_{tag}_{column} min v(xcore.{line}{column}) "
-                             f"from={ns(t)} to={ns(t + WINDOW)}")
+                             f"from={ns(t)} to={ns(t + high)}")
                 floors.append(f"min_{line}_{tag}_{column}")
             lines.append(f".meas tran s_{tag}_{column} param='{sign}*(rbl_{tag}_{column} - rblb_{tag}_{column})'")
             splits.append(f"s_{tag}_{column}")
         lines += chain(f"split_min_{tag}", splits, "min")
         lines += chain(f"split_max_{tag}", splits, "max")
         lines += chain(f"floor_{tag}", floors, "min")
-        lines.append(f".meas tran idle_{tag} min v(xcore.rwl{NEIGHBOUR - 1}) from={ns(t)} to={ns(t + WINDOW)}")
+        lines.append(f".meas tran idle_{tag} min v(xcore.rwl{NEIGHBOUR - 1}) from={ns(t)} to={ns(t + high)}")
         lines.append(f".meas tran split_mv_{tag} param='1000*split_min_{tag}'")
         lines.append(f".meas tran split_max_mv_{tag} param='1000*split_max_{tag}'")
         lines.append(f".meas tran floor_v_{tag} param='floor_{tag}'")
@@ -166,7 +201,7 @@ def measures(sequence, edges):
             change = t - SETUP
             lines.append(f".meas tran ta when v(a0)={{vdd/2}} cross=1 td={ns(change - 2e-9)}")
             lines.append(f".meas tran tlatch when v(xcore.a0_l)={{vdd/2}} rise=1 td={ns(change - 2e-9)}")
-            before = change - PERIOD
+            before = change - USER_PERIOD
             lines.append(f".meas tran ta_fall when v(a0)={{vdd/2}} cross=1 td={ns(before - 2e-9)}")
             lines.append(f".meas tran tlatch_fall when v(xcore.a0_lb)={{vdd/2}} rise=1 td={ns(before - 2e-9)}")
             for bit in range(COLUMNS):
@@ -199,8 +234,7 @@ def chain(name, terms, how):
 
 def deck():
     sequence = cycles()
-    edges = [FIRST_EDGE + k * PERIOD for k in range(len(sequence))]
-    end = edges[-1] + PERIOD
+    edges, end = edges_of(sequence)
     lines = header() + circuit() + stimulus(sequence, edges) + measures(sequence, edges)
     saved = ["clk", "a0", "xcore.rde", "xcore.x", "xcore.sae", f"xcore.rwl{FAR_ROW}", f"xcore.rwl{NEIGHBOUR - 1}",
              f"xcore.s_b{FAR_COLUMN}", f"xcore.r_b{FAR_COLUMN}", f"xcore.xrow{FAR_ROW}.sel"]

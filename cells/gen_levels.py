@@ -146,7 +146,7 @@ def core():
         lines.append(f"xlatch_{name} {user} {cal} cal_sel le le_b {name}_l {name}_lb vdd_latch vss input_latch")
 
     lines.append("* timing")
-    lines.append(f"xread clk ce_l we_l s_b{FAR_COLUMN} r_b{FAR_COLUMN} rde vdd_read vss read_timing")
+    lines.append("xread clk ce_l we_l rde vdd_read vss read_timing")
     lines.append("xwrite_timing clk ce_l we_l wde wle vdd_write vss write_timing")
     lines.append("xlatch_enable clk rde wde le le_b vdd_latch vss latch_enable")
     lines.append("xfooter foot x rde vss rwl_footer")

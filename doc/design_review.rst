@@ -263,8 +263,9 @@ extracted bitcell.
      - Ending RDEN at SAE equalises the bitlines before the sense amps
        decide.
      - blocks errors
-     - rde ends only when the far column's sense amp has decided (ndone)
-       or clk falls.
+     - rde ends at clk falling, after every column has decided; a far-column
+       completion detect was tried and removed (failure note on the read
+       ended by the far column alone).
      - read_path read_errors at every corner; sense_resolve with 30
        samples at every corner
    * - G3
