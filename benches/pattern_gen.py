@@ -7,7 +7,7 @@
 Run from the repository root: python3 benches/pattern_gen.py. The output is
 committed beside this script and carries a generated banner.
 
-Calibration runs at 2.5 MHz. rst_n is held low across two clk edges, because
+Calibration runs at 1.25 MHz. rst_n is held low across two clk edges, because
 the controller's flops are reset asynchronously and its reset must meet a
 clock edge in a zero-delay simulation too. The controller raises ready on the
 111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
@@ -25,7 +25,7 @@ WORDS = 16
 FAR_ROW = 15
 FAR_COLUMN = 15
 
-CAL_PERIOD = 400e-9
+CAL_PERIOD = 800e-9        # dout is registered at clk falling; code 7 needs 400 ns of clk high at ss 0 C
 USER_PERIOD = 200e-9
 SETUP = 40e-9             # the address pin reaches the latch output in 29 ns at sf 0 C
 FIRST_EDGE = 0.5e-6
@@ -101,7 +101,7 @@ def dout_seen(word, stored, full):
 # Time line
 # ----------------------------------------------------------------------------
 def edge_times(user_count):
-    """Rising clk edges: calibration at 2.5 MHz, then the user cycles at 5 MHz."""
+    """Rising clk edges: calibration at 1.25 MHz, then the user cycles at 5 MHz."""
     cal = [FIRST_EDGE + k * CAL_PERIOD for k in range(CAL_EDGES)]
     start = cal[-1] + CAL_PERIOD
     user = [start + k * USER_PERIOD for k in range(user_count)]

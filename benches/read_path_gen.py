@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Write benches/read_path.sp: the macro core without its controller, the far
 row read at each delay code after a read of its neighbour. The codes that
-calibration gives run at 5 MHz, codes 3 to 5 at the 2.5 MHz calibration
-clock and codes 6 and 7 at 1.25 MHz.
+calibration gives run at 5 MHz with dout read before the next edge, the
+longer codes at the 1.25 MHz calibration clock with dout read at clk
+falling, where the controller registers it.
 
 Run from the repository root: python3 benches/read_path_gen.py. The output is
 committed beside this script and carries a generated banner.
@@ -22,14 +23,13 @@ FAR_COLUMN = 15
 CODES = range(8)
 
 USER_PERIOD = 200e-9   # 5 MHz, for the codes that calibration gives
-CAL_PERIOD = 400e-9    # 2.5 MHz, the calibration clock, for the longer codes
-SLOW_PERIOD = 800e-9   # codes 6 and 7 outlast a 200 ns clk high time at ss 0 C
+CAL_PERIOD = 800e-9    # 1.25 MHz, the calibration clock, for the longer codes
 USER_CODES = range(3)
-CAL_CODES = range(3, 6)
 SETUP = 50e-9          # long enough at every corner, so the read path is judged alone
 EDGE = 0.5e-9
 FIRST_EDGE = 300e-9
-SAMPLE_BEFORE = 10e-9  # dout is sampled this long before the next edge
+SAMPLE_BEFORE = 10e-9  # a user read's dout is sampled this long before the next edge
+CAPTURE_BEFORE = 2e-9  # the controller registers dout at clk falling
 
 
 def checkerboard_bit(row, column):
@@ -45,9 +45,13 @@ def ns(t):
 
 
 def period(code):
+    return USER_PERIOD if code in USER_CODES else CAL_PERIOD
+
+
+def sample_time(code, t):
     if code in USER_CODES:
-        return USER_PERIOD
-    return CAL_PERIOD if code in CAL_CODES else SLOW_PERIOD
+        return t + USER_PERIOD - SAMPLE_BEFORE
+    return t + CAL_PERIOD / 2 - CAPTURE_BEFORE
 
 
 def cycles():
@@ -158,7 +162,7 @@ def measures(sequence, edges):
     for index, ((row, code), t) in enumerate(zip(sequence, edges)):
         expected = word(row)
         high = period(code) / 2
-        sample = t + period(code) - SAMPLE_BEFORE
+        sample = sample_time(code, t)
         for bit in range(COLUMNS):
             name = f"d{index}_{bit}"
             lines.append(f".meas tran {name} find v(dout{bit}) at={ns(sample)}")
