@@ -16,7 +16,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 
-.PHONY: all build layout loads plots sim test pytest signoff generate clean
+.PHONY: all build layout loads plots sim test pytest signoff generate crossings clean
 
 all: sim
 
@@ -84,6 +84,35 @@ pytest: build
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Each block's shortest bench once at the corners where the ranges cross,
+# and the pattern bench at two of them. Outside CI, two runs at a time.
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_CORNERS := tt_27C_1v00 ss_0C_1v00 ff_70C_1v00 sf_0C_1v00 fs_70C_1v00 \
+                 ss_70C_0v80 ff_0C_0v80 ss_0C_0v80_rclow ff_70C_0v80_rchigh
+CROSS_BENCHES := cell_margins column_read sense_offset read_path write_path
+CROSS_RUNS    := pattern/ss_0C_1v00 pattern/ff_70C_1v00 \
+                 $(foreach bench,$(CROSS_BENCHES),$(addprefix $(bench)/,$(CROSS_CORNERS)))
+# command of one run, from its bench and corner
+cross_command  = signoff sim $(CROSS_CONFIG) $(1) --corner $(2) \
+                 --samples $(if $(filter sense_offset,$(1)),5,0) -j 1 --out build/crossings/$(1)/$(2)/run
+
+crossings: build
+	$(MAKE) -j 2 $(CROSS_RUNS:%=build/crossings/%/status)
+	$(PYTHON) doc/gen_crossings.py build/crossings doc/crossings.rst \
+	    $(filter-out pattern/%,$(CROSS_RUNS)) $(filter pattern/%,$(CROSS_RUNS))
+
+# The status file holds the exit code of signoff, so a failed or timed-out
+# run is written down and not repeated.
+build/crossings/%/status:
+	mkdir -p $(@D)
+	echo '$(call cross_command,$(word 1,$(subst /, ,$*)),$(word 2,$(subst /, ,$*)))' > $(@D)/command
+	/usr/bin/time -o $(@D)/time -f "%U %S %e" \
+	    $(call cross_command,$(word 1,$(subst /, ,$*)),$(word 2,$(subst /, ,$*))) \
+	    > $(@D)/console.log 2>&1; echo $$? > $@
 
 test: pytest loads signoff
 
