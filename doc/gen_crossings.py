@@ -347,10 +347,13 @@ def render(runs, lines, crossings=CROSSINGS):
     out += heading("3. Results", "=")
     out += paragraph(
         "The table gives every figure that a row of the sign-off judges for these",
-        "testbenches, held to that row's limit, with the specification's rows ahead of the",
-        "project's own. Where the row takes a statistic of mismatch samples and the crossing",
+        "testbenches, held to that row's limit. A figure that both the specification and the",
+        "project judge is held to the specification's row. Where the row takes a statistic of",
+        "mismatch samples and the crossing",
         "ran on nominal devices, the nominal value is held to the limit, and the limit says",
-        f"so. Of the {len(lines)} figures, {len(lines) - len(failed)} pass.")
+        f"so. Of the {len(lines)} figures, {len(lines) - len(failed)} pass.",
+        "The design failure notes in ``doc/failures`` give the cause of each failure where a"
+        " look at the waveforms found one." if failed else "")
     body = [[line.bench, f"``{line.corner}``", line.figure, line.value, line.limit,
              line.source, line.result] for line in lines]
     out += list_table([12, 16, 14, 18, 18, 14, 8],
