@@ -202,6 +202,12 @@ Other targets: `make sim BENCH=cell_margins CORNER=ss_0C_0v80` runs one bench at
 extracted tile, and `make generate` rewrites the generated netlists and stimulus from their
 scripts.
 
+`make crossings` runs each block's shortest bench once, outside CI, at the corners where the
+ranges cross (the five process corners at 1.0 V, slow and hot and fast and cold at 0.8 V, and
+passives against transistors at 0.8 V), and the pattern bench at ss 0 C and ff 70 C at 1.0 V.
+Its corners stand in `crossings/crossings.toml`, which CI never reads, and `doc/gen_crossings.py`
+writes the results, failures too, to `doc/crossings.rst`. Its 47 runs took 77.5 CPU minutes.
+
 ## 6. Repository
 
 | Folder | Contents |
@@ -211,8 +217,9 @@ scripts.
 | rtl | the controller, its synthesis script and the writer of its kit-cell netlist |
 | benches | ngspice decks, their stimulus generators and generated stimulus, the co-simulation wrapper |
 | signoff | the sign-off configuration, the copy of the locked limits, the pending list |
+| crossings | the configuration of the crossing corners, outside CI |
 | tests | pytest of the project's scripts and measures, and a controller cycle bench |
-| doc | design review table, CPU record, design failure notes, plots and their scripts |
+| doc | design review table, CPU record, crossings record and its generator, design failure notes, plots and their scripts |
 
 Tools used from the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with
 read_slang, the SKY130 kit (sky130A), KLayout 0.30 with its Python module (in `$PYTHON_EXE`),
