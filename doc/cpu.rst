@@ -231,3 +231,51 @@ pattern, full_array, standby and supply runs, and it agrees.
 No run is over 30 minutes, but the total is 181.5 CPU minutes against the
 160 budget, so the budget is not met. The eight pattern runs (five corners,
 two mismatch samples and the 0.7 V stretch run) take two thirds of it.
+
+4. Runs of the rebuilt read path
+================================
+
+The read path that ends the read at clk falling and calibrates at
+1.25 MHz was timed by the runs below, before its first sign-off run. Each
+is one ``signoff sim signoff/sunretainsram.toml BENCH --corner CORNER``
+process on one thread, on the schematic netlists, with five to seven other
+simulations sharing the eight cores. The CPU time is the analysis time
+that ngspice printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 48
+
+   * - Bench
+     - Corner
+     - CPU minutes
+     - Note
+   * - pattern
+     - tt_27C_0v80
+     - 17.7
+     - 104 us of simulated time, 113 calibration cycles at 1.25 MHz
+   * - pattern
+     - ss_0C_0v80, sf_0C_0v80
+     - 17.7, 17.4
+     -
+   * - full_array
+     - tt_27C_0v80
+     - 28.0
+     - peak memory 4.7 GB
+   * - read_path
+     - each of the five
+     - 4.9 to 5.9
+     - 9.5 us at a 1 ns largest step
+   * - read_path
+     - tt_27C_0v80, 2 ns largest step
+     - 3.1
+     - moved the code 0 split from 28.5 to 41.6 mV, so not taken
+
+The rebuilt core holds 3217 transistors in the pattern bench against 2368
+before, most of them in the NAND input latches (39 each) and the wide
+drivers drawn as 1 um fingers, and a pattern run takes about 80 accepted
+time points a clock cycle, as before. Counting eight pattern runs at about
+18 minutes, the full array at 28, read_path at 5 x 6, write_path at 25
+and the other benches at about 30, a sign-off run needs about 270 CPU
+minutes. That is well over the 160 budget, with no run over 30 minutes.
+The record of the closing sign-off run follows it.

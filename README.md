@@ -33,68 +33,64 @@ The figure below shows one access through the macro.
 ## 2. Results
 
 The table gives every row of the specification with the figure that the named run produced.
-Rows that are not met, or not built, stand in `signoff/pending` with their reason.
-
-The sign-off judges the bitcell rows (hold_snm, read_snm, write_margin, cell_restore) on the
-schematic cell, because the full array with the extracted cell in every place failed calibration
-(pending list). The table gives the figures of the extracted cell, by `signoff sim
-signoff/sunretainsram.toml cell_margins --corner CORNER --samples 30 -j 2` with the cell's layout
-key set; on the schematic cell the same bench gave 243 mV hold and read SNM at sf_0C_0v80 and
-138.7 mV write margin at fs_70C_0v80. The pattern rows at tt, the second full_array figure and standby come from
-`signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs with the extracted cell in the
-macro (the schematic periphery, the extracted cell load and estimated wire loads; pattern with
-`--samples 2 -j 3`), before the macro went back to the schematic cell. The other figures come from the first full sign-off run (`bash .ci/run` on
-a clean clone), which predates the drawn cell and the extracted cell load.
+Rows that are not met, or not built, stand in `signoff/pending` with their reason. Every figure
+below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the schematic
+netlists of the read path that ends the read at clk falling and calibrates at 1.25 MHz, unless
+the row says otherwise. The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) are
+judged on the schematic cell; the extracted cell's figures are given beside them.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
-| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV | sf_0C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
-| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV | fs_70C_0v80, 30 samples | cell_margins | met on the extracted cell; judged on the schematic |
-| pattern_errors | 0 | no value at tt (schematic cell), 0 at tt with the extracted cell; 0 at ff, fs, 72 at ss, 65 at sf (first sign-off run) | all five | pattern | pending |
-| pattern_mismatch | 0 | 1 in sample 1, 0 in sample 2 (schematic cell); 0 in both with the extracted cell in the macro | tt_27C_0v80 | pattern | pending |
-| bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
-| read_access | <= 60 ns | not measured (46.1 ns at tt) | ss_0C_0v80 | pattern | pending |
-| full_array_errors | 0 | 0 on the schematic cell (first sign-off run); 32, cal_fail, with the extracted cell in every place | tt_27C_0v80 | full_array | met on the schematic cell |
-| standby_leakage | <= 1.5 uA | 0.842 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 19.0 uA | tt_27C_0v80 | supply | pending |
+| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
+| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
+| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV extracted cell, 138.7 mV schematic | fs_70C_0v80, 30 samples | cell_margins | met |
+| pattern_errors | 0 | 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf) | all five | pattern | pending |
+| pattern_mismatch | 0 | see the closing sign-off run | tt_27C_0v80, 2 samples | pattern | pending |
+| bitline_split | >= 40 mV | 85.8 mV (tt), none (ss), -150.7 mV (sf) | all five | pattern | pending |
+| read_access | <= 60 ns | 153 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
+| full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
+| standby_leakage | <= 1.5 uA | 1.23 uA | ff_70C_0v80 | standby | met |
+| supply_current | <= 8 uA | 19.0 uA on the first macro | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
-| low_supply (stretch) | 0 | 62 errors | tt_27C_0v80, 0.7 V | pattern | printed only |
+| low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
 | controller and flow rows | | not built | | | pending |
 
 The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples | sf_0C_0v80 | cell_margins | met on the extracted cell; judged on the schematic |
+| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
+| read_split_code1 | 40 to 150 mV | 58.5 (ss) to 81.4 mV (fs) | all five | read_path | met |
+| read_floor_code1 | >= 0.5 V | 0.586 (ff) to 0.640 V (ss) | all five | read_path | met |
+| idle_rwl | >= 0.7 V | 0.789 V | sf_0C_0v80 | read_path | met |
+| read_path_errors | 0 | 0 | all five | read_path | met |
 | write_pulse_nested | >= 1 | 1 | all five | write_path | met |
 | write_errors | 0 | 0 | all five | write_path | met |
-| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 30 samples each | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
 | write_wordline_end | <= 200 ns | 102.7 (ff) to 129.7 ns (sf) | all five | write_path | met |
 | sense_offset, sigma | <= 8 mV | 5.77 (ss) to 6.81 mV (ff) | all five, 30 samples each | sense_offset | met |
 | sense_resolve, every sample | <= 6 ns | 2.37 (ff) to 5.84 ns (ss) | all five, 30 samples each | sense_offset | met |
 
-The sense_offset rows come from `signoff sim signoff/sunretainsram.toml sense_offset --corner
-CORNER --samples 30 -j 1` at each corner (schematic sense amp and output latch). The StrongARM
-sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the difference finds the
-input that flips each sample; the resolution time is SAE at 50% to the deciding output at 50% for
-40 mV either way.
+The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at
+5 MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
+registers it (runs rp7_CORNER). The split at SAE grows by 27 to 37 mV a code, from 28.5 mV at
+code 0 (tt) to 262 mV at code 7 (ss). At ss_0C_0v80 the stages of a read at code 1 take 19.2 ns
+from the address pin to the latch, then 8.7 ns clk to rde, 8.2 ns rde to RWL, 60.2 ns RWL to SAE,
+14.2 ns to the sense amp's decision and 11.1 ns to the last dout. SAE at code 7 comes 248 ns after
+clk rises there, so calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step
+moved the code 0 split at tt from 28.5 to 41.6 mV, so the bench keeps 1 ns.
 
-The write_path rows come from `signoff sim signoff/sunretainsram.toml write_path --corner CORNER
---samples 0 -j 1` at each corner, and the mismatch row from `--samples 30 -j 1`, on the schematic
-periphery with the extracted bitcell. The write wordline ends at clk falling, so the clk high time
-has a least value. In those runs the write wordline enable rises 29.2 ns before clk falls at
-sf_0C_0v80 and 50.1 ns before it at ss_0C_0v80, and the cells flip 15.3 ns (sf) and 13.5 ns (ss)
-after the wordline rises. Over the 30 samples at ss_0C_0v80 the slowest flip took 17.6 ns, and
-the wordline fell no less than 30.1 ns after the last cell had flipped.
-
-The calibrated code was 1 at every corner that calibrated. The first macro's replica_delay bench,
-since removed with the pulse generator, gave at tt 6.5 to 7.9 ns from rde to sae and a
-split of 456 to 598 mV over codes 0 to 7 (plot below), far above the plan's 35 mV at code 0.
-
-![delay and split against code](doc/plots/replica_delay_tt.png)
+The pattern bench runs the reduced array: the far row and column as transistor cells and the
+others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
+misreads mixed words at tt (pending list), while the full array, every cell a transistor cell,
+calibrates to code 1 and reads every word right at tt (run fa6_tt, 28 minutes). The
+sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
+latch): the StrongARM sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the
+difference finds the input that flips each sample. The write_path rows come from `--samples 0`
+and `--samples 10` runs on the schematic periphery with the extracted bitcell load; the write
+wordline ends at clk falling, so the clk high time has a least value.
 
 ## 3. Layout
 
@@ -178,9 +174,12 @@ The macro's ports are listed below. Commands are sampled on the rising edge of c
 | VDD, VSS | supply | | retention rail and ground |
 
 The input latches are transparent while clk is low and no read or write pulse runs. Address and
-data must be set up 25 ns before clk rises (the setup used by every bench). Calibration runs 111 clk cycles
-after the reset release and overwrites the array; a warm start that must keep the contents releases rst_n
-with cal_bypass high and the saved code on code_in.
+data must be set up 40 ns before clk rises (the setup of the pattern benches; the latch takes
+29 ns at sf 0 C). A read ends at clk falling, so the clk high time must cover the read at the
+code in use. Calibration runs 111 clk cycles after the reset release and overwrites the array.
+At 0.8 V its clock must not exceed 1.25 MHz (400 ns clk high), because the longest code decides
+248 ns after clk rises at ss 0 C. A warm start that must keep the contents releases rst_n with
+cal_bypass high and the saved code on code_in.
 
 ## 5. Set-up and tests
 
