@@ -50,7 +50,7 @@ judged on the schematic cell; the extracted cell's figures are given beside them
 | read_access | <= 60 ns | 153 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.23 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 19.0 uA on the first macro | tt_27C_0v80 | supply | pending |
+| supply_current | <= 8 uA | 9.93 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
 | controller and flow rows | | not built | | | pending |
