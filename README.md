@@ -44,9 +44,9 @@ judged on the schematic cell; the extracted cell's figures are given beside them
 | hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV extracted cell, 138.7 mV schematic | fs_70C_0v80, 30 samples | cell_margins | met |
-| pattern_errors | 0 | 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf) | all five | pattern | pending |
-| pattern_mismatch | 0 | see the closing sign-off run | tt_27C_0v80, 2 samples | pattern | pending |
-| bitline_split | >= 40 mV | 85.8 mV (tt), none (ss), -150.7 mV (sf) | all five | pattern | pending |
+| pattern_errors | 0 | 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf), 0 (ff and fs, code 1) | all five | pattern | pending |
+| pattern_mismatch | 0 | 6 (sample 1, code 2), 0 (sample 2, code 6) | tt_27C_0v80, 2 samples | pattern | pending |
+| bitline_split | >= 40 mV | 85.8 (tt), 67.0 (ff), 80.2 mV (fs); none (ss); -150.7 mV (sf) | all five | pattern | pending |
 | read_access | <= 60 ns | 153 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.23 uA | ff_70C_0v80 | standby | met |
