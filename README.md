@@ -205,7 +205,9 @@ scripts.
 ranges cross (the five process corners at 1.0 V, slow and hot and fast and cold at 0.8 V, and
 passives against transistors at 0.8 V), and the pattern bench at ss 0 C and ff 70 C at 1.0 V.
 Its corners stand in `crossings/crossings.toml`, which CI never reads, and `doc/gen_crossings.py`
-writes the results, failures too, to `doc/crossings.rst`. Its 47 runs took 77.5 CPU minutes.
+writes the results, failures too, to `doc/crossings.rst`. Its 47 runs took 77.5 CPU minutes. The
+present record was made on the read path before the read was ended at clk falling and
+calibration moved to 1.25 MHz, and has to be rerun on the present netlists (pending list).
 
 ## 6. Repository
 
