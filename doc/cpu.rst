@@ -279,3 +279,74 @@ time points a clock cycle, as before. Counting eight pattern runs at about
 and the other benches at about 30, a sign-off run needs about 270 CPU
 minutes. That is well over the 160 budget, with no run over 30 minutes.
 The record of the closing sign-off run follows it.
+
+5. Sign-off run of the rebuilt read path
+========================================
+
+``bash .ci/run`` on a clean clone of the commit that brought in the
+rebuilt read path took 3080 s of wall time on the eight-core machine with
+five runs at once, and ended SIGNOFF OPEN for sunretainsram (only rows of
+the pending list failed) and SIGNOFF PASS for sram8t_cell. A supply run of
+another work folder shared the machine during it, and the sign-off's own
+supply run was ended by the kernel (exit code -9, no figure; the
+supply_current row is pending). The table gives the CPU minutes that
+ngspice printed in the run folders; the benches whose logs print no time
+are given from their earlier records and marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 16 16 38
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run
+     - Source
+   * - pattern
+     - 8
+     - 147.3
+     - 23.2
+     - run logs
+   * - full_array
+     - 1
+     - 29.5
+     - 29.5
+     - run log
+   * - read_path
+     - 5
+     - 30.6
+     - 6.3
+     - run logs
+   * - standby
+     - 1
+     - 1.2
+     - 1.2
+     - run log
+   * - write_path
+     - 25
+     - about 25
+     - about 1
+     - earlier runs of about one minute each
+   * - sense_offset
+     - 150
+     - about 11
+     - 0.1
+     - section 3
+   * - cell_margins
+     - 155
+     - about 7
+     - 0.1
+     - section 3
+   * - column_read
+     - 5
+     - about 0.4
+     - 0.1
+     - section 3
+   * - supply
+     - 1
+     - none
+     - ended
+     - killed; 7.8 minutes when it completes (run su8)
+
+The total is about 260 CPU minutes against the 160 budget, which is not
+met. No run was over 30 minutes. The eight pattern runs take 57 % of it.
