@@ -98,7 +98,7 @@ CROSS_RUNS    := pattern/ss_0C_1v00 pattern/ff_70C_1v00 \
                  $(foreach bench,$(CROSS_BENCHES),$(addprefix $(bench)/,$(CROSS_CORNERS)))
 # command of one run, from its bench and corner
 cross_command  = signoff sim $(CROSS_CONFIG) $(1) --corner $(2) \
-                 --samples $(if $(filter sense_offset,$(1)),5,0) -j 1 --out build/crossings/$(1)/$(2)/run
+                 --samples $(if $(filter sense_offset cell_margins,$(1)),5,0) -j 1 --out build/crossings/$(1)/$(2)/run
 
 crossings: build
 	$(MAKE) -j 2 $(CROSS_RUNS:%=build/crossings/%/status)

@@ -23,5 +23,6 @@ threshold at 0.8 V and 0 C, which also sets the read access at that corner.
 
 Fix
 ---
-None in this change. The row read_path_errors stays on the pending list for
-ss_0C_0v80, and the crossing adds no failure of its own.
+The read_path testbench reads codes 3 to 7 at the 1.25 MHz calibration
+clock, where the controller uses them, and the datasheet limits the
+calibration clock to that (failure note on calibration at ss 0 C).

@@ -204,10 +204,10 @@ scripts.
 `make crossings` runs each block's shortest bench once, outside CI, at the corners where the
 ranges cross (the five process corners at 1.0 V, slow and hot and fast and cold at 0.8 V, and
 passives against transistors at 0.8 V), and the pattern bench at ss 0 C and ff 70 C at 1.0 V.
-Its corners stand in `crossings/crossings.toml`, which CI never reads, and `doc/gen_crossings.py`
-writes the results, failures too, to `doc/crossings.rst`. Its 47 runs took 77.5 CPU minutes. The
-present record was made on the read path before the read was ended at clk falling and
-calibration moved to 1.25 MHz, and has to be rerun on the present netlists (pending list).
+`crossings/crossings.toml` takes the sign-off configuration whole and adds those corners, and CI
+never reads it, so `signoff sim` judges every row of a bench at each crossing. `doc/gen_crossings.py`
+copies signoff's results table of each run, failures too, into `doc/crossings.rst`. No record of
+the present netlists exists yet (pending list).
 
 ## 6. Repository
 
@@ -220,7 +220,7 @@ calibration moved to 1.25 MHz, and has to be rerun on the present netlists (pend
 | signoff | the sign-off configuration, the copy of the locked limits, the pending list |
 | crossings | the configuration of the crossing corners, outside CI |
 | tests | pytest of the project's scripts and measures, and a controller cycle bench |
-| doc | design review table, CPU record, crossings record and its generator, design failure notes, plots and their scripts |
+| doc | design review table, CPU record, generator of the crossings record, design failure notes, plots and their scripts |
 
 Tools used from the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with
 read_slang, the SKY130 kit (sky130A), KLayout 0.30 with its Python module (in `$PYTHON_EXE`),
