@@ -350,3 +350,16 @@ are given from their earlier records and marked so.
 
 The total is about 260 CPU minutes against the 160 budget, which is not
 met. No run was over 30 minutes. The eight pattern runs take 57 % of it.
+
+6. Closing sign-off run
+=======================
+
+``bash .ci/run`` on a fresh clone of b871131, with nothing else running,
+took 2998 s of wall time and ended SIGNOFF OPEN for sunretainsram (only
+rows of the pending list failed) and SIGNOFF PASS for sram8t_cell. The
+CPU minutes that ngspice printed were: pattern 141.6 over eight runs
+(longest 21.4), full_array 27.7, read_path 28.8 over five runs (longest
+6.0), supply 7.3 (9.93 uA) and standby 1.2. With write_path, sense_offset,
+cell_margins and column_read at about 43 minutes from section 5, the run
+needs about 250 CPU minutes against the 160 budget, which is not met. No
+run was over 30 minutes.
