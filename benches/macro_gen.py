@@ -1,11 +1,18 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# macro_gen.py                 stimulus of the standby and supply benches
+# macro_gen.py                 rig and stimulus of the standby and supply benches
 # ----------------------------------------------------------------------------
-"""Write benches/standby_stimulus.inc and benches/supply_stimulus.inc.
+"""Write benches/macro_rig.inc, standby_stimulus.inc and supply_stimulus.inc.
 
 Run from the repository root: python3 benches/macro_gen.py. The outputs are
 committed beside this script and carry a generated banner.
+
+The rig connects the core and the controller as the macro top does, but each
+block group's supply port and the controller have their own source at vdd,
+so that both benches print every group's current beside the total. The
+groups are not fed through 0 V sources from one shared source: that node
+then connects to nothing but voltage sources, and the standby run stalled in
+its first nanoseconds (failure note on the standby time-out).
 
 Both benches run the whole macro, controller as kit cells, with the bypass:
 rst_n rises with cal_bypass high and a fixed code, so the checkerboard that
@@ -16,10 +23,16 @@ from these initial conditions (uic): the operating point of the whole macro
 with every storage node held did not converge in 15 minutes at ff 70 C.
 """
 
+import sys
 from pathlib import Path
 
-from pattern_gen import pwl
-from stimulus import EDGE, SAMPLE_BEFORE_END, banner as shared_banner
+from stimulus import EDGE, RULE, banner, clock_points, end_sample, pwl
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "cells"))
+import gen_levels  # noqa: E402
+
+SCRIPT = "benches/macro_gen.py"
 
 ROWS = 16
 COLUMNS = 16
@@ -31,24 +44,86 @@ CAL_PERIOD = 1000e-9
 BYPASS_EDGES = 6          # synchroniser, start, done and spare
 MAX_STEP = 100e-9
 
-HERE = Path(__file__).resolve().parent
-CELL = "xmacro.xcore.xarray.xcell_{row}_{column}.{node}"
+CELL = "xcore.xarray.xcell_{row}_{column}.{node}"
+GROUPS = list(gen_levels.SUPPLIES) + ["ctrl"]
+PINS = (["clk", "rst_n", "cal_bypass"] + [f"code_in{bit}" for bit in range(3)] + ["ce", "we"]
+        + [f"a{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(COLUMNS)])
 
 
 def checkerboard_bit(row, column):
     return (row + column) % 2 == 0
 
 
-def banner(name, what):
-    return shared_banner(name, what, "benches/macro_gen.py")
-
-
 def clock(edges, period, start):
-    points = [(0.0, 0.0)]
-    for k in range(edges):
-        t = start + k * period
-        points += [(t, 0.0), (t + EDGE, 1.0), (t + period / 2, 1.0), (t + period / 2 + EDGE, 0.0)]
-    return points, start + edges * period
+    times = [start + k * period for k in range(edges)]
+    return clock_points(times, period), start + edges * period
+
+
+# ----------------------------------------------------------------------------
+# Rig
+# ----------------------------------------------------------------------------
+def instance(lines, name):
+    found = [line for line in lines if line.startswith(name + " ")]
+    if len(found) != 1:
+        raise ValueError(f"the macro top has {len(found)} instances {name}")
+    return found[0].split()
+
+
+def rig():
+    """Pins, a source a group, core and controller as in the macro top, dout loads."""
+    lines = banner("macro_rig.inc", "whole macro with a source a group", SCRIPT)
+    top = gen_levels.top()
+
+    lines += ["", RULE, "* Supplies", RULE]
+    lines.append("* the bench's own drivers and loads run from vbench")
+    lines.append("vbench vbench 0 {vdd}")
+    lines.append("* one source a group; the current that a group draws reads negative")
+    for group in GROUPS:
+        lines.append(f"vgroup_{group} vdd_{group} 0 {{vdd}}")
+
+    lines += ["", RULE, "* Pins", RULE]
+    for pin in PINS:
+        lines.append(f"xdrv_{pin} {pin}_in {pin} vbench 0 pin_driver")
+
+    lines += ["", RULE, "* Core and controller, connected as in the macro top", RULE]
+    core = instance(top, "xcore")
+    if len(core) - 2 != len(gen_levels.CORE_PORTS):
+        raise ValueError("the core instance of the macro top does not match the core's ports")
+    nets = []
+    for port, net in zip(gen_levels.CORE_PORTS, core[1:-1]):
+        if port in gen_levels.SUPPLIES.values():
+            nets.append(port)
+        elif net == "vss":
+            nets.append("0")
+        else:
+            nets.append(net)
+    lines.append("xcore " + " ".join(nets) + " " + core[-1])
+    controller = instance(top, "xcontroller")
+    nets = [{"vdd": "vdd_ctrl", "vss": "0"}.get(net, net) for net in controller[1:-1]]
+    lines.append("xcontroller " + " ".join(nets) + " " + controller[-1])
+
+    lines += ["", RULE, "* dout loads, one kit buffer each", RULE]
+    for bit in range(COLUMNS):
+        lines.append(f"xload{bit} dout{bit} 0 0 vbench vbench dl{bit} sky130_fd_sc_hd__buf_2")
+    lines.append("xload_ready ready 0 0 vbench vbench rl sky130_fd_sc_hd__buf_2")
+
+    lines.append(".save v(clk) v(ready) " + " ".join(f"i(vgroup_{group})" for group in GROUPS))
+    lines.append(".save " + " ".join(f"v(dout{bit})" for bit in range(COLUMNS)))
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+def group_currents(start, stop):
+    """Average current of each group between start and stop in uA, and their
+    sum as supply_a in A, negative as a source reads it."""
+    lines = ["* group currents"]
+    for group in GROUPS:
+        lines.append(f".meas tran {group}_a avg i(vgroup_{group}) from={start * 1e9:.3f}n to={stop * 1e9:.3f}n")
+        lines.append(f".meas tran {group}_ua param='-1e6*{group}_a'")
+    lines.append(".meas tran supply_a param='" + " + ".join(f"{group}_a" for group in GROUPS) + "'")
+    return lines
 
 
 def initial_states():
@@ -81,10 +156,15 @@ def rail_check(at):
     return lines
 
 
+def supply_figure():
+    """Total supply current in uA, or 1e6 after a wrong read or a lost cell."""
+    return ".meas tran current_ua param='(rail_misses == 0 && errors == 0) ? -1e6*supply_a : 1e6'"
+
+
 def static_pins(code):
-    """rst_n low then high; cal_bypass high; code_in fixed; user port idle."""
-    lines = [pwl("rst_in", "rst_in", [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, 1.0)])]
-    lines.append(pwl("bypass_in", "bypass_in", [(0.0, 1.0)]))
+    """rst_n low then high; cal_bypass high; code_in fixed."""
+    lines = [pwl("rst_n_in", "rst_n_in", [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, 1.0)])]
+    lines.append(pwl("cal_bypass_in", "cal_bypass_in", [(0.0, 1.0)]))
     for bit in range(3):
         lines.append(pwl(f"code_in{bit}_in", f"code_in{bit}_in", [(0.0, float(code >> bit & 1))]))
     return lines
@@ -94,7 +174,7 @@ def static_pins(code):
 # Standby
 # ----------------------------------------------------------------------------
 def standby():
-    lines = banner("standby_stimulus.inc", "bypass, then the clock stopped")
+    lines = banner("standby_stimulus.inc", "bypass, then the clock stopped", SCRIPT)
     points, stopped = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
     lines.append(pwl("clk_in", "clk_in", points))
     lines += static_pins(BYPASS_CODE)
@@ -105,9 +185,9 @@ def standby():
     end = settle + 5e-6
     lines += initial_states()
     lines.append("* measures")
-    lines.append(f".meas tran supply_a avg i(vvdd) from={settle * 1e9:.3f}n to={end * 1e9:.3f}n")
-    lines.append(f".meas tran ready_v find v(ready) at={(end - SAMPLE_BEFORE_END) * 1e9:.3f}n")
-    lines += rail_check(end - SAMPLE_BEFORE_END)
+    lines += group_currents(settle, end)
+    lines.append(f".meas tran ready_v find v(ready) at={end_sample(end) * 1e9:.3f}n")
+    lines += rail_check(end_sample(end))
     # a cell that lost its state makes the figure fail, not pass
     lines.append(".meas tran leakage_ua param='(rail_misses == 0 && ready_v > vdd/2) ? -1e6*supply_a : 1e6'")
     lines.append(f".tran 10n {end * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n uic")
@@ -121,15 +201,21 @@ USER_PERIOD = 200e-9
 SETUP = 25e-9
 READ_CYCLES = 32
 
+# Time step of the supply run. With the default trtol of 7 (this deck has no
+# XSPICE device for xtrtol to act on) and 100 ns steps, the solver stepped
+# through the sense decision in 5 to 9 ns steps and fired a second, false
+# read in the clk high time, and in one 70 ns step of an idle phase it
+# flipped seven bitcells with no wordline raised.
+READ_TRTOL = 1
+READ_MAX_STEP = 10e-9
+
 
 def supply():
-    lines = banner("supply_stimulus.inc", "bypass, then a read every cycle at 5 MHz")
+    lines = banner("supply_stimulus.inc", "bypass, then a read every cycle at 5 MHz", SCRIPT)
     points, cal_end = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
     first = cal_end + CAL_PERIOD
     edges = [first + k * USER_PERIOD for k in range(READ_CYCLES + 1)]
-    for t in edges:
-        points += [(t, 0.0), (t + EDGE, 1.0), (t + USER_PERIOD / 2, 1.0), (t + USER_PERIOD / 2 + EDGE, 0.0)]
-    lines.append(pwl("clk_in", "clk_in", points))
+    lines.append(pwl("clk_in", "clk_in", clock_points(edges, USER_PERIOD, points)))
     lines += static_pins(BYPASS_CODE)
 
     words = [k % ROWS for k in range(READ_CYCLES)]
@@ -151,7 +237,7 @@ def supply():
     lines += initial_states()
     lines.append("* measures")
     # whole cycles only, from the first read's edge to the last's
-    lines.append(f".meas tran supply_a avg i(vvdd) from={edges[0] * 1e9:.3f}n to={edges[-1] * 1e9:.3f}n")
+    lines += group_currents(edges[0], edges[-1])
 
     terms = []
     for index, (word, t) in enumerate(zip(words, edges)):
@@ -168,14 +254,15 @@ def supply():
         chain = name
     lines.append(f".meas tran ready_v find v(ready) at={edges[0] * 1e9:.3f}n")
     lines.append(f".meas tran errors param='{chain} + (ready_v < vdd/2)'")
-    lines += rail_check(edges[-1] + USER_PERIOD - SAMPLE_BEFORE_END)
-    # a cell that lost its state makes the figure fail, not pass
-    lines.append(".meas tran current_ua param='rail_misses == 0 ? -1e6*supply_a : 1e6'")
-    lines.append(f".tran 10n {(edges[-1] + USER_PERIOD) * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n uic")
+    lines += rail_check(end_sample(edges[-1] + USER_PERIOD))
+    lines.append(supply_figure())
+    lines.append(f".option trtol={READ_TRTOL}")
+    lines.append(f".tran 10n {(edges[-1] + USER_PERIOD) * 1e9:.3f}n 0 {READ_MAX_STEP * 1e9:g}n uic")
     return "\n".join(lines) + "\n"
 
 
 def main():
+    (HERE / "macro_rig.inc").write_text(rig())
     (HERE / "standby_stimulus.inc").write_text(standby())
     (HERE / "supply_stimulus.inc").write_text(supply())
 

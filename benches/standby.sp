@@ -1,8 +1,7 @@
-sunretainsram standby: whole macro as transistors, controller as kit cells, bypass
+sunretainsram standby: core and controller with a source a group, bypass, clock stopped
 * ----------------------------------------------------------------------------
 * standby.sp                  whole macro, bypass, clock stopped
 * ----------------------------------------------------------------------------
-.include ../cells/sunretainsram.sp
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_full.sp

@@ -1,8 +1,7 @@
-sunretainsram supply: whole macro as transistors, controller as kit cells, bypass
+sunretainsram supply: core and controller with a source a group, bypass, reads at 5 MHz
 * ----------------------------------------------------------------------------
 * supply.sp                   whole macro, bypass, reads at 5 MHz
 * ----------------------------------------------------------------------------
-.include ../cells/sunretainsram.sp
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp
 .include ../cells/array_full.sp

@@ -11,6 +11,7 @@ MACRO_BENCHES = ["pattern.sp", "full_array.sp", "standby.sp", "supply.sp"]
 GENERATED = {
     "pattern_stimulus.inc": "benches/pattern_gen.py",
     "full_array_stimulus.inc": "benches/pattern_gen.py",
+    "macro_rig.inc": "benches/macro_gen.py",
     "standby_stimulus.inc": "benches/macro_gen.py",
     "supply_stimulus.inc": "benches/macro_gen.py",
 }

@@ -30,7 +30,8 @@ def test_pattern_stimulus_matches_script():
 
 
 def test_macro_stimulus_matches_script():
-    for name, text in (("standby_stimulus.inc", macro_gen.standby()), ("supply_stimulus.inc", macro_gen.supply())):
+    for name, text in (("macro_rig.inc", macro_gen.rig()), ("standby_stimulus.inc", macro_gen.standby()),
+                       ("supply_stimulus.inc", macro_gen.supply())):
         assert (ROOT / "benches" / name).read_text() == text, name
 
 
