@@ -13,23 +13,41 @@ waveform after 8.5 minutes, and was stopped. So most of the time is spent
 before or near the start of the transient, not over the 16.8 us that the
 bench simulates.
 
+Four runs separated the changes of that time. The bench with the macro top
+gave 0.842 uA in about three minutes, with either pin driver. The rig that
+connects the core and the controller directly, with a 0 V source on each
+block group's supply, gave no result within 5 and 7 minutes, with either
+pin driver and dout load.
+
 Cause
 -----
-The rig that connects the core and the controller directly, with a 0 V
-source on each block group's supply, in place of the macro top. Why that
-rig stalls the start of a uic transient is not found yet. The core's new
-supply ports and bitcell sizes are not the cause, nor are the shared pin
-driver and the lighter dout load (runs below).
+In that rig the ten groups drew through 0 V sources from one bench source,
+so the node between them connected to nothing but eleven voltage sources.
+ngspice's KLU solver even refuses an .ic on such a node, because its matrix
+row holds no element of its own ("The needed element doesn't exist in the
+matrix").
+
+Reruns of the first 30 ns of the stopped deck (same cells and rig, every node
+saved) show the cost. With the rig, 97 time points were accepted and 28
+rejected in 3920 Newton iterations, and from 23 ns on the step cycled
+between 0.05 and 0.2 ns. With the group ports wired to vdd and no 0 V
+source, the same 30 ns took 37 accepted and 4 rejected points in 431
+iterations. Both runs reach the same state (at 29 ns no node differs by
+more than 0.13 V), so the circuit is not what differs, the equations are.
+
+The start itself is not the cause. Every storage node started from its .ic
+in both runs. Giving the supply nodes an .ic at vdd made the start slower,
+and a 1 nA abstol did not remove the rejected steps. On the rebuilt read
+path the rig with the shared node happened to run (109 s), but with 0 V
+sources added inside the cells for a finer split it covered 575 ns in
+5.5 minutes.
 
 Fix
 ---
-Four runs of the standby deck at ff_70C_0v80 separated the changes. The
-bench on the present core with the macro top and its old pin drivers gave
-0.842 uA in about three minutes. The rig with an ammeter a group gave no
-result within 5 and 7 minutes, once with the shared pin driver and the
-lighter dout load and once with the old driver and the kit buffer as load, so the stall comes with that
-rig: the core and controller connected directly, with a 0 V source on each
-group's supply. The rig with the shared pin driver and the macro top gave
-0.842 uA again. The supply and standby benches therefore keep the macro
-top, and the group currents stay open in the pending list until the stall
-is understood.
+Each block group and the controller have their own source at vdd, and the
+total is the sum of the group currents. With only that change the stopped
+deck ran its whole 16.8 us in 94 s. On the rebuilt read path the standby
+bench gives 1.239 uA in 108 s (``signoff sim signoff/sunretainsram.toml
+standby --corner ff_70C_0v80``, schematic), the same figure as the macro
+top, and every group's current beside it. A test checks that no node of the
+rig joins voltage sources alone.
