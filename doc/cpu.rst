@@ -172,3 +172,62 @@ It has 61 cycles at 5 MHz after the 114 calibration cycles at 1 MHz. The
 controller's outputs reach the core through the bench's pin drivers in place
 of kit buffers. Calibration itself was not shortened, since its sequence is
 the controller's.
+
+3. Sign-off run on a clean clone
+================================
+
+``bash .ci/run`` on a clean clone of commit d3a1426 (schematic macro,
+``signoff run -j 5``) took 2607 s of wall time. The table gives each
+bench's runs, taken from the time between the start of each run folder and
+the end of its ngspice log, which for these single-thread runs is their CPU
+time within a few seconds. ngspice printed its own elapsed time for the
+pattern, full_array, standby and supply runs, and it agrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 20
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run, min
+   * - pattern
+     - 8
+     - 122.6
+     - 17.0
+   * - full_array
+     - 1
+     - 26.3
+     - 26.3
+   * - sense_offset
+     - 150
+     - 11.4
+     - 0.1
+   * - supply
+     - 1
+     - 8.7
+     - 8.7
+   * - cell_margins
+     - 155
+     - 7.3
+     - 0.1
+   * - replica_delay
+     - 5
+     - 3.2
+     - 0.7
+   * - standby
+     - 1
+     - 1.7
+     - 1.7
+   * - column_read
+     - 5
+     - 0.4
+     - 0.1
+   * - total
+     - 326
+     - 181.5
+     -
+
+No run is over 30 minutes, but the total is 181.5 CPU minutes against the
+160 budget, so the budget is not met. The eight pattern runs (five corners,
+two mismatch samples and the 0.7 V stretch run) take two thirds of it.
