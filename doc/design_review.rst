@@ -228,8 +228,10 @@ extracted bitcell.
    * - F7
      - Supply 19.0 uA against 8 uA.
      - blocks supply_current
-     - Small-swing reads, a replica of ten read currents, group ammeters.
-     - supply at tt with group figures
+     - Small-swing reads, a replica of ten read currents, a source for each
+       block group in the supply bench.
+     - supply at tt with group figures; 10.09 uA on the rebuilt read path,
+       still pending
    * - F8
      - Block benches carried hand copies of loads.
      - weakens every block row
@@ -276,7 +278,8 @@ extracted bitcell.
      - The lvt allowance and the wider pfets exceed the leakage limit.
      - blocks standby_leakage
      - No lvt pfet in the macro; the standby bench reports each group.
-     - standby at ff 70 C with group figures
+     - standby at ff 70 C with group figures; 1.239 uA on the rebuilt read
+       path
    * - G5
      - Write drivers released together with WWL upset the written row.
      - corrupts a word at fs 70 C
