@@ -231,3 +231,42 @@ pattern, full_array, standby and supply runs, and it agrees.
 No run is over 30 minutes, but the total is 181.5 CPU minutes against the
 160 budget, so the budget is not met. The eight pattern runs (five corners,
 two mismatch samples and the 0.7 V stretch run) take two thirds of it.
+
+4. Supply and standby on the rebuilt read path
+==============================================
+
+The supply bench now runs at trtol 1 with a 10 ns step limit, because at
+the earlier settings it read wrong words (design failure note on the supply
+time step). The table gives the runs of the two benches with a source for
+each block group, on the rebuilt read path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 12 46
+
+   * - Bench
+     - Corner
+     - Wall time
+     - CPU minutes
+     - Run
+   * - supply
+     - tt_27C_0v80
+     - 10.9 min
+     - 10.8
+     - ``signoff sim signoff/sunretainsram.toml supply --corner
+       tt_27C_0v80`` on the macro top, trtol 7 and 100 ns steps as before.
+       144 wrong dout bits
+   * - supply
+     - tt_27C_0v80
+     - 15.7 min
+     - 15.7
+     - the same command on the committed bench. 10.09 uA, no wrong bit
+   * - standby
+     - ff_70C_0v80
+     - 1.8 min
+     - 1.7
+     - ``signoff sim signoff/sunretainsram.toml standby --corner
+       ff_70C_0v80``. 1.239 uA
+
+The supply run adds about 7 CPU minutes to the sign-off run, which stays
+over its budget.
