@@ -40,10 +40,13 @@ schematic cell, because the full array with the extracted cell in every place fa
 (pending list). The table gives the figures of the extracted cell, by `signoff sim
 signoff/sunretainsram.toml cell_margins --corner CORNER --samples 30 -j 2` with the cell's layout
 key set; on the schematic cell the same bench gave 243 mV hold and read SNM at sf_0C_0v80 and
-138.7 mV write margin at fs_70C_0v80. The pattern rows at tt, the second full_array figure and standby come from
+138.7 mV write margin at fs_70C_0v80. The pattern rows at tt and the second full_array figure come from
 `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` runs with the extracted cell in the
 macro (the schematic periphery, the extracted cell load and estimated wire loads; pattern with
-`--samples 2 -j 3`), before the macro went back to the schematic cell. The other figures come from the first full sign-off run (`bash .ci/run` on
+`--samples 2 -j 3`), before the macro went back to the schematic cell. The standby_leakage and
+supply_current figures come from `signoff sim signoff/sunretainsram.toml standby --corner
+ff_70C_0v80` and `signoff sim signoff/sunretainsram.toml supply --corner tt_27C_0v80` on the rebuilt
+read path (schematic, whole macro, controller as kit cells). The other figures come from the first full sign-off run (`bash .ci/run` on
 a clean clone), which predates the drawn cell and the extracted cell load.
 
 | Row | Limit | Figure | Corner | Bench | Status |
@@ -56,8 +59,8 @@ a clean clone), which predates the drawn cell and the extracted cell load.
 | bitline_split | >= 40 mV | 366 (tt, this netlist); 395 (ff), 221 (fs), -794 (sf), none (ss) from the first run | all five | pattern | pending |
 | read_access | <= 60 ns | not measured (46.1 ns at tt) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0 on the schematic cell (first sign-off run); 32, cal_fail, with the extracted cell in every place | tt_27C_0v80 | full_array | met on the schematic cell |
-| standby_leakage | <= 1.5 uA | 0.842 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 19.0 uA | tt_27C_0v80 | supply | pending |
+| standby_leakage | <= 1.5 uA | 1.239 uA | ff_70C_0v80 | standby | met |
+| supply_current | <= 8 uA | 10.09 uA | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | 62 errors | tt_27C_0v80, 0.7 V | pattern | printed only |
 | controller and flow rows | | not built | | | pending |
@@ -89,6 +92,30 @@ has a least value. In those runs the write wordline enable rises 29.2 ns before 
 sf_0C_0v80 and 50.1 ns before it at ss_0C_0v80, and the cells flip 15.3 ns (sf) and 13.5 ns (ss)
 after the wordline rises. Over the 30 samples at ss_0C_0v80 the slowest flip took 17.6 ns, and
 the wordline fell no less than 30.1 ns after the last cell had flipped.
+
+The supply and standby benches feed each block group of the core, and the controller, from a
+source of its own, and print each group's current beside the total (group_ua, for example
+sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through the
+bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
+gives each group's current in the two runs named above, against the supply budget of 7.3 uA
+(1.45 pC a cycle).
+
+| Group | Blocks | Supply at tt (uA) | Budget (uA) | Standby at ff 70 C (uA) |
+|-------|--------|-------------------|-------------|-------------------------|
+| sense | sense amps, output latches and dout drivers | 3.378 | 1.75 | 0.173 |
+| latch | input latches with the port mux, latch enable | 2.279 | 0.75 | 0.499 |
+| delay | delay chain with its code units, SAE driver | 1.992 | 1.00 | 0.043 |
+| row | row select, read and write wordline drivers | 1.148 | 0.50 | 0.334 |
+| read | read timing and the rde driver | 0.727 | 2.00 | 0.050 |
+| bitline | read bitline precharge and equaliser | 0.334 | 0.50 | 0.000 |
+| replica | replica row | 0.155 | 0.50 | 0.005 |
+| ctrl | controller | 0.077 | 0.25 | 0.003 |
+| write | write timing and write drivers | 0.004 | | 0.126 |
+| array | 256 bitcells | 0.001 | | 0.006 |
+| total | | 10.094 | 7.25 | 1.239 |
+
+Four groups exceed their share, and the design failure note on the supply current says where
+their charge goes and what would cut it. No pfet_01v8_lvt is used anywhere in the macro.
 
 The calibrated code was 1 at every corner that calibrated. The first macro's replica_delay bench,
 since removed with the pulse generator, gave at tt 6.5 to 7.9 ns from rde to sae and a
