@@ -40,7 +40,9 @@ in both runs. Giving the supply nodes an .ic at vdd made the start slower,
 and a 1 nA abstol did not remove the rejected steps. On the rebuilt read
 path the rig with the shared node happened to run (109 s), but with 0 V
 sources added inside the cells for a finer split it covered 575 ns in
-5.5 minutes.
+5.5 minutes. A cell's own vdd port stalls the same way once 0 V sources
+feed every transistor source in the cell and only the transistor bodies
+are left on it.
 
 Fix
 ---

@@ -18,8 +18,8 @@ acts on decks with XSPICE devices) and a 100 ns step limit.
 On the first read path, a rerun with the nodes of row 15 saved shows one
 70 ns step at 3.89 us, in the clk high time of a bypass edge with every
 wordline low, in which seven cells of row 15 flipped together with the
-latched ce and we. No circuit does that; the solver converged to another
-state of the bistable nodes in one long step.
+latched ce and we. No circuit can do that with its wordlines low. The
+solver converged to another state of the bistable nodes in one long step.
 
 On the rebuilt read path, a rerun of the first read shows the sense decision
 and the completion latch crossed in steps of 5 to 9 ns. ndone went from 0 to
@@ -37,5 +37,5 @@ The setting was checked against a tight run (reltol 1e-3, trtol 1, 2 ns step
 limit) of the same deck up to the end of the fourth read. Over the four read
 cycles the total charge agrees within 0.25 %, every group within 0.8 %
 (the array's 1 nA within 4 %), dout is the same at every sample, and the dout
-crossings agree within 0.74 ns. The supply run takes 15.6 minutes in place of
-10.9.
+crossings agree within 0.74 ns. The supply run takes about 15.7 minutes in
+place of 10.9.

@@ -94,8 +94,8 @@ after the wordline rises. Over the 30 samples at ss_0C_0v80 the slowest flip too
 the wordline fell no less than 30.1 ns after the last cell had flipped.
 
 The supply and standby benches feed each block group of the core, and the controller, from a
-source of its own, and print each group's current beside the total (group_ua, for example
-sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through the
+source of its own, and print each group's current beside the total, named after the group (for
+example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through the
 bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
 gives each group's current in the two runs named above, against the supply budget of 7.3 uA
 (1.45 pC a cycle).
