@@ -32,6 +32,10 @@ Fix
 The supply deck sets trtol 1 and a 10 ns step limit, and current_ua now
 fails on a wrong dout bit as well as on a cell off its rail. On the rebuilt
 read path the bench then reads all 32 words correctly and gives 10.09 uA.
+The same bench on a copy of the first read path's cells also measures: it
+reads every word, keeps every cell at its rail and gives 17.77 uA
+(``signoff sim signoff/sunretainsram.toml supply --corner tt_27C_0v80``,
+schematic).
 
 The setting was checked against a tight run (reltol 1e-3, trtol 1, 2 ns step
 limit) of the same deck up to the end of the fourth read. Over the four read
