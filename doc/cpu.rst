@@ -233,7 +233,7 @@ No run is over 30 minutes, but the total is 181.5 CPU minutes against the
 two mismatch samples and the 0.7 V stretch run) take two thirds of it.
 
 4. Runs of the rebuilt read path
-=========================
+================================
 
 The read path that ends the read at clk falling and calibrates at
 1.25 MHz was timed by the runs below, before its first sign-off run. Each
@@ -363,7 +363,7 @@ CPU minutes that ngspice printed were: pattern 141.6 over eight runs
 cell_margins and column_read at about 43 minutes from section 5, the run
 needs about 250 CPU minutes against the 160 budget, which is not met. No
 run was over 30 minutes.
-=======
+
 7. Supply and standby with a source a group
 ===========================================
 
