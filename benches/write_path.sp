@@ -80,36 +80,37 @@ Xdrv_din15 din_in  din15  vbench 0 pin_driver
 * ------------------------------------------------------------------
 * Input latches
 * ------------------------------------------------------------------
-* All 22 load the enable. The address latches hold row 15, whose
-* predecoded selects come from the pins above.
+* The six control latches load le and the 16 data latches dle. The
+* address latches hold row 15, whose predecoded selects come from the
+* pins above.
 Xlatch_ce  ce  vss vss le le_b ce_l ce_lb vdd vss input_latch
 Xlatch_we  we  vss vss le le_b we_l we_lb vdd vss input_latch
 Xlatch_a0  vdd vss vss le le_b a0_l a0_lb vdd vss input_latch
 Xlatch_a1  vdd vss vss le le_b a1_l a1_lb vdd vss input_latch
 Xlatch_a2  vdd vss vss le le_b a2_l a2_lb vdd vss input_latch
 Xlatch_a3  vdd vss vss le le_b a3_l a3_lb vdd vss input_latch
-Xlatch_d0  din0   vss vss le le_b d0_l d0_lb vdd vss input_latch
-Xlatch_d1  din1   vss vss le le_b d1_l d1_lb vdd vss input_latch
-Xlatch_d2  din2   vss vss le le_b d2_l d2_lb vdd vss input_latch
-Xlatch_d3  din3   vss vss le le_b d3_l d3_lb vdd vss input_latch
-Xlatch_d4  din4   vss vss le le_b d4_l d4_lb vdd vss input_latch
-Xlatch_d5  din5   vss vss le le_b d5_l d5_lb vdd vss input_latch
-Xlatch_d6  din6   vss vss le le_b d6_l d6_lb vdd vss input_latch
-Xlatch_d7  din7   vss vss le le_b d7_l d7_lb vdd vss input_latch
-Xlatch_d8  din8   vss vss le le_b d8_l d8_lb vdd vss input_latch
-Xlatch_d9  din9   vss vss le le_b d9_l d9_lb vdd vss input_latch
-Xlatch_d10 din10  vss vss le le_b d10_l d10_lb vdd vss input_latch
-Xlatch_d11 din11  vss vss le le_b d11_l d11_lb vdd vss input_latch
-Xlatch_d12 din12  vss vss le le_b d12_l d12_lb vdd vss input_latch
-Xlatch_d13 din13  vss vss le le_b d13_l d13_lb vdd vss input_latch
-Xlatch_d14 din14  vss vss le le_b d14_l d14_lb vdd vss input_latch
-Xlatch_d15 din15  vss vss le le_b d15_l d15_lb vdd vss input_latch
+Xlatch_d0  din0   vss vss dle le_b d0_l d0_lb vdd vss input_latch
+Xlatch_d1  din1   vss vss dle le_b d1_l d1_lb vdd vss input_latch
+Xlatch_d2  din2   vss vss dle le_b d2_l d2_lb vdd vss input_latch
+Xlatch_d3  din3   vss vss dle le_b d3_l d3_lb vdd vss input_latch
+Xlatch_d4  din4   vss vss dle le_b d4_l d4_lb vdd vss input_latch
+Xlatch_d5  din5   vss vss dle le_b d5_l d5_lb vdd vss input_latch
+Xlatch_d6  din6   vss vss dle le_b d6_l d6_lb vdd vss input_latch
+Xlatch_d7  din7   vss vss dle le_b d7_l d7_lb vdd vss input_latch
+Xlatch_d8  din8   vss vss dle le_b d8_l d8_lb vdd vss input_latch
+Xlatch_d9  din9   vss vss dle le_b d9_l d9_lb vdd vss input_latch
+Xlatch_d10 din10  vss vss dle le_b d10_l d10_lb vdd vss input_latch
+Xlatch_d11 din11  vss vss dle le_b d11_l d11_lb vdd vss input_latch
+Xlatch_d12 din12  vss vss dle le_b d12_l d12_lb vdd vss input_latch
+Xlatch_d13 din13  vss vss dle le_b d13_l d13_lb vdd vss input_latch
+Xlatch_d14 din14  vss vss dle le_b d14_l d14_lb vdd vss input_latch
+Xlatch_d15 din15  vss vss dle le_b d15_l d15_lb vdd vss input_latch
 
 * ------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------
 Xwrite_timing clk ce_l we_l wde wle vdd vss write_timing
-Xlatch_enable clk vss wde le le_b vdd vss latch_enable
+Xlatch_enable clk vss wde we vss le le_b dle vdd vss latch_enable
 
 * ------------------------------------------------------------------
 * Row drivers
@@ -158,7 +159,8 @@ Xcol15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 * Wire estimates
 * ------------------------------------------------------------------
 Cw_clk  clk  vss 10f
-Cw_le   le   vss 15f
+Cw_le   le   vss 10f
+Cw_dle  dle  vss 15f
 Cw_le_b le_b vss 15f
 Cw_wde  wde  vss 10f
 Cw_wle  wle  vss 10f

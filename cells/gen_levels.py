@@ -22,8 +22,9 @@ FAR_COLUMN = COLUMNS - 1
 WIRE_FF_PER_CELL = 0.5
 PERIPHERY_WIRES_FF = {
     "clk": 10,     # pin to pulse generator and controller, 100 um
-    "le": 15,      # 22 input latches along the edge, 150 um
+    "le": 10,      # 6 control latches and the data enable, 100 um
     "le_b": 15,
+    "dle": 15,     # 16 data latches along the edge, 150 um
     "rde": 10,     # precharge row and footers, 100 um
     "x": 5,        # timing node to the footer, 50 um
     "sae": 10,     # 16 sense amps, 100 um
@@ -143,12 +144,13 @@ def core():
     latched += [(f"a{i}", f"a{i}", f"cal_a{i}") for i in range(4)]
     latched += [(f"d{i}", f"din{i}", f"cal_din{i}") for i in range(COLUMNS)]
     for name, user, cal in latched:
-        lines.append(f"xlatch_{name} {user} {cal} cal_sel le le_b {name}_l {name}_lb vdd_latch vss input_latch")
+        enable = "dle" if name.startswith("d") else "le"
+        lines.append(f"xlatch_{name} {user} {cal} cal_sel {enable} le_b {name}_l {name}_lb vdd_latch vss input_latch")
 
     lines.append("* timing")
     lines.append("xread clk ce_l we_l rde vdd_read vss read_timing")
     lines.append("xwrite_timing clk ce_l we_l wde wle vdd_write vss write_timing")
-    lines.append("xlatch_enable clk rde wde le le_b vdd_latch vss latch_enable")
+    lines.append("xlatch_enable clk rde wde we cal_sel le le_b dle vdd_latch vss latch_enable")
     lines.append("xfooter foot x rde vss rwl_footer")
     lines.append("xreplica rde rrwl vdd_replica vss replica_row")
     lines.append("xdelay rrwl rde c0 c1 c2 x sae vdd_delay vss delay_chain")
