@@ -24,19 +24,21 @@ XMP3   sel    sel_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.00 ad=0.122 
 
 * read wordline
 * The pull-down is small, so the shared foot that the cut leaves behind
-* holds little charge against the 16 read bitlines.
+* holds little charge against the 16 read bitlines. One pull-up finger
+* holds an idle row, because the cut keeps every read bitline above 0.5 V
+* and the reverse read current is then small. Fifteen row selects switch
+* in every read, so each um of gate on sel costs about 0.03 uA of supply.
 XMN7   rwl    sel    foot   vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ 16 read currents with 30 mV at tt
 XMP4   rwl    sel    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ holds an idle row against reverse read current
-XMP5   rwl    sel    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP6   rwl    rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores the selected row after the read, and every row while clk is low
 
 * write wordline
-XMP7   wwl_b   sel     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMP7   wwl_b   sel     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds only: sel falls before wle rises
 XMP8A  wwl_b   wle     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ three fingers: wle falling ends the write
 XMP8B  wwl_b   wle     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP8C  wwl_b   wle     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN8   wwl_b   wle     mw      vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ wle rises last, at the output
-XMN9   mw      sel     vss     vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ as XMN8
+XMN9   mw      sel     vss     vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ half of XMN8, to keep gate off sel
 XMP9A  wwl     wwl_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ eight fingers, 88 fF of wwl
 XMP9B  wwl     wwl_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP9C  wwl     wwl_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58

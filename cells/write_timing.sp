@@ -98,12 +98,12 @@ XMN16  wle     wle_b   vss     vss  sky130_fd_pr__nfet_01v8 w=6.00 l=0.15 ad=1.7
 * replica write wordline
 * A row driver's wordline stage with its select tied on, loaded with the
 * access gates of one row, and a weaker pull-down so that it falls last.
-XMP16  rwwl_b  vdd     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ the row's select pfet, off
+XMP16  rwwl_b  vdd     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the row's select pfet, off
 XMP17A rwwl_b  wle     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ as the row driver
 XMP17B rwwl_b  wle     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP17C rwwl_b  wle     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN17  rwwl_b  wle     r1      vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XMN18  r1      vdd     vss     vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMN18  r1      vdd     vss     vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP18A rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ as the row driver
 XMP18B rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP18C rwwl    rwwl_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
