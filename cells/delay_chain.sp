@@ -4,8 +4,8 @@
 .subckt delay_chain rrwl rde c0 c1 c2 x sae vdd vss
 
 * timing node precharge
-* Sixteen fingers restore x from code 7 within the clk low time at
-* sf 0 C, where a pfet gives a sixth of its ss current.
+* Eight fingers restore x from code 7 within the clk low time at sf 0 C,
+* where a pfet gives a sixth of its ss current.
 XMP1A  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP1B  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP1C  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -14,48 +14,37 @@ XMP1E  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 
 XMP1F  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP1G  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP1H  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1I  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1J  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1K  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1L  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1M  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1N  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1O  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1P  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * read-device copies
-* x falls through ten copies of the cell's read device into the replica
+* x falls through five copies of the cell's read device into the replica
 * wordline, so it tracks the read bitlines at every corner and sample.
-* Ten copies put code 0 near three sigma of the sense amp's offset.
+* Five copies on 60 fF units give each code the time that ten copies gave
+* on 120 fF units, on half the charge a read. The cut gate and the sense
+* enable input do not scale, and add about a quarter code to every code.
 XMR1   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ as the cell's read device
 XMR2   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR3   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR4   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR5   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR6   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR7   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR8   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR9   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMR10  x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * code load
-* Linear MIM units of 120 fF, one per 20 mV of split. A bit that is off
+* Linear MIM units of 60 fF, about 30 mV of split each. A bit that is off
 * leaves its bottom plate on a pfet to x, so the unit carries no charge
 * until x has fallen past the cut, and an nfet grounds the plate of a bit
 * that is on.
-XMA0  s0     c0     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to ground
+XMA0  s0     c0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to ground
 XMB0  s0     c0     x      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to x while the bit is off
-XC0A   x      s0     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XMA1  s1     c1     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ plate to ground
+XC0A   x      s0     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XMA1  s1     c1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to ground
 XMB1  s1     c1     x      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to x while the bit is off
-XC1A   x      s1     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XC1B   x      s1     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XMA2  s2     c2     vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ plate to ground
+XC1A   x      s1     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XC1B   x      s1     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XMA2  s2     c2     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ plate to ground
 XMB2  s2     c2     x      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to x while the bit is off
-XC2A   x      s2     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XC2B   x      s2     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XC2C   x      s2     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-XC2D   x      s2     sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+XC2A   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XC2B   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XC2C   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
+XC2D   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 
 * sense enable
 * The first stage switches near 0.35 V at ss 0 C, where x has long passed
