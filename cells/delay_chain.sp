@@ -16,19 +16,22 @@ XMP1G  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 
 XMP1H  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * read-device copies
-* x falls through five copies of the cell's read device into the replica
+* x falls through seven copies of the cell's read device into the replica
 * wordline, so it tracks the read bitlines at every corner and sample.
-* Five copies on 60 fF units give each code the time that ten copies gave
-* on 120 fF units, on half the charge a read. The cut gate and the sense
-* enable input do not scale, and add about a quarter code to every code.
+* Seven copies on 60 fF units give steps of 0.7 of those of ten copies on
+* 120 fF units, on half the charge. The cut gate and the sense enable input
+* do not scale with the copies, and five copies put code 2 past the clk
+* high time at ss 0 C.
 XMR1   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ as the cell's read device
 XMR2   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR3   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR4   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR5   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMR6   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMR7   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * code load
-* Linear MIM units of 60 fF, about 30 mV of split each. A bit that is off
+* Linear MIM units of 60 fF, about 25 mV of split each. A bit that is off
 * leaves its bottom plate on a pfet to x, so the unit carries no charge
 * until x has fallen past the cut, and an nfet grounds the plate of a bit
 * that is on.

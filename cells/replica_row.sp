@@ -14,17 +14,17 @@ XMP3  rsel   rsel_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 a
 XMP4  rsel   rsel_b vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN3  rsel   rsel_b vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* pull-down, cut and footer, scaled to five read currents of a row's sixteen
-XMN6   rrwl   rsel   rfoot  vss  sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ 5/16 of the row pull-down
-XMN7   rfoot  vdd    rmid   vss  sky130_fd_pr__nfet_01v8 w=5.00 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58 $ 5/16 of the cut, held on so x falls through
-XMN8   rmid   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=5.00 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58 $ 5/16 of the footer
+* pull-down, cut and footer, scaled to seven read currents of a row's sixteen
+XMN6   rrwl   rsel   rfoot  vss  sky130_fd_pr__nfet_01v8 w=0.875 l=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33 $ 7/16 of the row pull-down
+XMN7   rfoot  vdd    rmid   vss  sky130_fd_pr__nfet_01v8 w=7.00 l=0.15 ad=2.030 as=2.030 pd=14.58 ps=14.58 $ 7/16 of the cut, held on so x falls through
+XMN8   rmid   rde    vss    vss  sky130_fd_pr__nfet_01v8 w=7.00 l=0.15 ad=2.030 as=2.030 pd=14.58 ps=14.58 $ 7/16 of the footer
 
 * one of each pull-up of the row driver, off in a read
 XMP6   rrwl   rsel   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP8   rrwl   rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores rrwl after the read
 
-* wire, 5/16 of a row
-Cwire  rrwl   vss    5.5f
+* wire, 7/16 of a row
+Cwire  rrwl   vss    7.7f
 
 * read devices of the stored zeros, off
 * The conducting half of each cell is the delay chain's read-device copies.
@@ -33,4 +33,6 @@ XMO2   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 
 XMO3   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMO4   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMO5   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO6   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMO7   vdd    vss    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 .ends replica_row
