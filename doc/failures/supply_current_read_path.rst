@@ -79,23 +79,94 @@ carries one code unit less (delay group 1.53 uA) and the bitlines split less
 
 Fix
 ---
-None made. Every large part is charge that the read path's timing, its
-sense amp sizing or its latch structure sets, so any cut changes a block
-beyond its supply current and must be rerun against the read path, write
-path and sense offset rows. The changes that would cut the most, with the
-saving estimated from the charges above, are these:
+Five changes cut the charge of a read, each with its sizing reason beside
+the devices. None of them changes the order of the read's edges, and the
+supply bench itself is unchanged (code 2 through the bypass). The changes
+are listed below with the part of the table above that each one cuts.
 
-- Open the 16 data input latches only for a write. Their set and reset
-  pulses and 16 of the 22 latches' le load go, about 0.7 and 0.45 uA.
-- Select rows with a static decode that switches only the old and the new
-  row, about 0.9 uA. It puts a pfet edge back between the address and the
-  wordline at ss 0 C, which the dynamic row select removed.
-- Halve the output latch's gates on the sense amp outputs (8.7 um on each,
-  the dout driver and reset side with their load match), about 0.35 uA, at
-  the cost of dout speed, which read_access at ss 0 C cannot spare today.
-- Run the supply bench at the code that calibration gives at tt. If that
-  is code 1, the bench gives about 0.6 uA less. No pattern run on the
-  rebuilt read path has shown the calibrated code yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
 
-The first two together would bring the bench to about 8.0 uA at code 2,
-and about 7.4 uA at code 1.
+   * - Block
+     - Change
+     - Part cut
+   * - latch_enable, input latches
+     - The 16 data latches take their own enable, dle, which is high only
+       while le is high and the we pin (or cal_sel, in calibration) asks
+       for a write. The le driver is sized for the six control latches.
+     - the set and reset pulses of 16 latches and 16 of the 22 latches'
+       le load
+   * - dout_latch
+     - The pull-ups on the sense amp outputs are two 1 um fingers in place
+       of one 4 um gate (dout) and one 3 um gate (qb), with the load match
+       trimmed to 0.84 um.
+     - 2 um of gate on each sense amp output
+   * - sense_amp
+     - One output reset finger a side in place of two.
+     - 32 um of gate on sae
+   * - row_driver
+     - One idle-row pull-up finger in place of two, and a write wordline
+       NAND of 1 um and 0.42 um on sel. The write timing's replica stage
+       follows.
+     - 3.2 um of gate on each of the 15 row selects that switch
+   * - delay_chain, replica_row
+     - Seven read-device copies on 60 fF code units in place of ten on
+       120 fF, eight precharge fingers in place of sixteen, and a replica
+       row of seven read currents.
+     - about half of the timing node's swing charge
+
+Each change was rerun as the table below shows (schematic). The read_path,
+write_path and column_read benches pass at every corner that was run, and
+the input-latch and timing figures are given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Netlists
+     - Supply (uA)
+     - Run and group figures
+   * - before the cuts, read ended at the far column's completion
+     - 10.09
+     - table above and README, section 2
+   * - first four changes
+     - 8.41
+     - ``signoff sim signoff/sunretainsram.toml supply --corner
+       tt_27C_0v80``: latch 1.10, sense 3.16, delay 1.93, row 0.99, read
+       0.65, bitline 0.35, replica 0.14, ctrl 0.08 uA, no wrong bit
+   * - all five changes
+     - 7.72
+     - the same command: latch 1.10, sense 3.15, delay 1.38, row 0.99, read
+       0.61, bitline 0.30, replica 0.11, ctrl 0.08 uA, no wrong bit and
+       every cell at its rail
+
+Against the first run of the bench, the first four changes took 1.18 uA
+off the latch group (data latches), 0.22 off the sense group (output latch
+and sense amp reset), 0.16 off the row group and 0.06 off the delay group
+(sae load). That run was made on the read path that still ended the read at
+the far column's completion. The bench on the present read path before the
+cuts has no figure, because its run was ended by the kernel for lack of
+memory, so each share is taken against the earlier read path. The delay
+chain and replica change, between the last two runs, took 0.55 uA off the
+delay group, 0.04 off the replica and read groups each, and 0.04 off the
+bitline group, whose split at code 2 is now smaller.
+
+The delay chain was first cut to five copies on 60 fF units. read_path at
+ss_0C_0v80 then gave 16 wrong bits: the cut gate and the sense-enable input
+load x whatever the number of copies, so RWL to SAE at code 1 grew from
+60.2 to 78.1 ns, and SAE at code 2 came after the read had ended. Seven
+copies give steps of 21 to 28 mV a code at ss 0 C and RWL to SAE of
+56.7 ns at code 1 there.
+
+Three cuts were not made:
+
+- A static row select that switches only the old and the new row. A static
+  decode took 54 and 64 ns from the address pin to the row select at ss and
+  sf 0 C (failure note on the static row decode), more than the 40 ns setup
+  of the pattern benches.
+- Halving the output latch's gates. The finger change above takes 2 um off
+  each sense amp output and leaves dout faster at ss 0 C (SAE to the last
+  dout 22.7 ns against 25.3 ns).
+- Running the supply bench at the code that calibration gives. The bench
+  stays at code 2.

@@ -49,8 +49,8 @@ judged on the schematic cell; the extracted cell's figures are given beside them
 | bitline_split | >= 40 mV | 85.8 (tt), 67.0 (ff), 80.2 mV (fs); none (ss); -150.7 mV (sf) | all five | pattern | pending |
 | read_access | <= 60 ns | 153 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
-| standby_leakage | <= 1.5 uA | 1.239 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 10.09 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | pending |
+| standby_leakage | <= 1.5 uA | 1.078 uA | ff_70C_0v80 | standby | met |
+| supply_current | <= 8 uA | 7.72 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
 | controller and flow rows | | not built | | | pending |
@@ -97,26 +97,30 @@ source of its own, and print each group's current beside the total, named after 
 example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through the
 bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
 gives each group's current in the runs `signoff sim signoff/sunretainsram.toml supply --corner
-tt_27C_0v80` and `signoff sim signoff/sunretainsram.toml standby --corner ff_70C_0v80`, made on
-the read path that still ended the read at the far column's completion, against the supply budget of 7.3 uA
-(1.45 pC a cycle).
+tt_27C_0v80` and `signoff sim signoff/sunretainsram.toml standby --corner ff_70C_0v80` on the
+present netlists, against the supply budget of 7.3 uA (1.45 pC a cycle). The column before the
+cuts comes from the same runs on the read path that still ended the read at the far column's
+completion; the present read path has no supply figure from before the cuts.
 
-| Group | Blocks | Supply at tt (uA) | Budget (uA) | Standby at ff 70 C (uA) |
-|-------|--------|-------------------|-------------|-------------------------|
-| sense | sense amps, output latches and dout drivers | 3.378 | 1.75 | 0.173 |
-| latch | input latches with the port mux, latch enable | 2.279 | 0.75 | 0.499 |
-| delay | delay chain with its code units, SAE driver | 1.992 | 1.00 | 0.043 |
-| row | row select, read and write wordline drivers | 1.148 | 0.50 | 0.334 |
-| read | read timing and the rde driver | 0.727 | 2.00 | 0.050 |
-| bitline | read bitline precharge and equaliser | 0.334 | 0.50 | 0.000 |
-| replica | replica row | 0.155 | 0.50 | 0.005 |
-| ctrl | controller | 0.077 | 0.25 | 0.003 |
-| write | write timing and write drivers | 0.004 | | 0.126 |
-| array | 256 bitcells | 0.001 | | 0.006 |
-| total | | 10.094 | 7.25 | 1.239 |
+| Group | Blocks | Supply at tt (uA) | Before the cuts (uA) | Budget (uA) | Standby at ff 70 C (uA) |
+|-------|--------|-------------------|----------------------|-------------|-------------------------|
+| sense | sense amps, output latches and dout drivers | 3.148 | 3.378 | 1.75 | 0.091 |
+| delay | delay chain with its code units, SAE driver | 1.378 | 1.992 | 1.00 | 0.043 |
+| latch | input latches with the port mux, latch enables | 1.104 | 2.279 | 0.75 | 0.426 |
+| row | row select, read and write wordline drivers | 0.988 | 1.148 | 0.50 | 0.334 |
+| read | read timing and the rde driver | 0.612 | 0.727 | 2.00 | 0.043 |
+| bitline | read bitline precharge and equaliser | 0.304 | 0.334 | 0.50 | 0.000 |
+| replica | replica row | 0.109 | 0.155 | 0.50 | 0.005 |
+| ctrl | controller | 0.078 | 0.077 | 0.25 | 0.003 |
+| write | write timing and write drivers | 0.004 | 0.004 | | 0.126 |
+| array | 256 bitcells | 0.001 | 0.001 | | 0.006 |
+| total | | 7.725 | 10.094 | 7.25 | 1.078 |
 
-Four groups exceed their share, and the design failure note on the supply current says where
-their charge goes and what would cut it. No pfet_01v8_lvt is used anywhere in the macro.
+The total meets the specification's 8 uA, with all 32 reads right and every cell at its rail, but
+not the design budget of 7.3 uA. The sense, delay, latch and row groups still exceed their
+share, while the read, bitline and replica groups stay well inside theirs. The design failure note
+on the supply current gives the five changes that cut the charge and what each one saved. No
+pfet_01v8_lvt is used anywhere in the macro.
 
 ## 3. Layout
 
