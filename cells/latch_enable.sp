@@ -42,26 +42,20 @@ XMP7D  le      le_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2
 XMP7E  le      le_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN7   le      le_b    vss     vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* data latch enable
-* dle_b is low while clk is low, le is high and we or cal_sel is high.
+* data latch enable, dle_b low while le is high and we or cal_sel is high
 * The 16 data latches open only for a write, so a read moves neither their
 * set and reset nodes nor their enable. we is the pin itself, ahead of the
 * port mux, so dle opens as many stages after the pin as the data latch's
 * own mux. cal_sel keeps the data latches following le through
 * calibration, whose writes come from the controller.
-* clk_b closes the data latches at clk rising together with le_b. Closed
-* through le alone, dle fell 37 ns after clk at ss 0 C, against 15 ns for
-* le, and the data hold time grew by the difference.
-XMN8   dle_b   we      d1      vss  sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 $ we rises last, at the output
+XMN8   dle_b   we      d1      vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ we rises last, at the output
 XMN9   dle_b   cal_sel d1      vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMN10  d1      le      d3      vss  sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XMN12  d3      clk_b   vss     vss  sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 $ clk_b falls first, at the foot
-XMP8A  dle_b   clk_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ two fingers close the data latches at clk rising
-XMP8B  dle_b   clk_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP12  dle_b   le      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ holds only, while rde or wde keep le low
+XMN10  d1      le      vss     vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMP8A  dle_b   le      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ two fingers close the data latches at clk rising
+XMP8B  dle_b   le      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 * The series pair only closes the data latches when we falls in the clk
-* low time before a read. Nothing waits for that edge, because clk_b
-* closes them at every clk rising.
+* low time before a read. Nothing waits for that edge, because le closes
+* them through XMP8 at every clk rising.
 XMP9   dle_b   we      d2      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP10  d2      cal_sel vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
