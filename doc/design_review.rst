@@ -221,17 +221,17 @@ extracted bitcell.
    * - F6
      - Calibration never left code 0 (456 mV at code 0).
      - weakens the technique
-     - Ten read-device copies discharge x; code units are 120 fF MIM
-       capacitors on x.
-     - read_path split_mv_k0 to split_mv_k7 at every corner (18.6 mV at
-       code 0 and 29 to 36 mV a step at tt)
+     - Read-device copies discharge x; code units are MIM capacitors on x
+       (seven copies on 60 fF units since the supply current cuts).
+     - read_path split_mv_k0 to split_mv_k7 at every corner (28.3 mV at
+       code 0 and 21 to 28 mV a step at tt)
    * - F7
      - Supply 19.0 uA against 8 uA.
      - blocks supply_current
      - Small-swing reads, a replica of ten read currents, a source for each
        block group in the supply bench.
      - supply at tt with group figures; 10.09 uA on the rebuilt read path,
-       still pending
+       7.72 uA after the cuts of the failure note on the supply current
    * - F8
      - Block benches carried hand copies of loads.
      - weakens every block row

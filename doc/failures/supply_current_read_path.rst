@@ -156,8 +156,21 @@ The delay chain was first cut to five copies on 60 fF units. read_path at
 ss_0C_0v80 then gave 16 wrong bits: the cut gate and the sense-enable input
 load x whatever the number of copies, so RWL to SAE at code 1 grew from
 60.2 to 78.1 ns, and SAE at code 2 came after the read had ended. Seven
-copies give steps of 21 to 28 mV a code at ss 0 C and RWL to SAE of
+copies give steps of 19 to 28 mV a code at ss 0 C and RWL to SAE of
 56.7 ns at code 1 there.
+
+The data enable opens as fast as a data latch's own port mux. In a copy
+of the write_path run deck with dle and d0_l saved, at ss_0C_0v80, we
+rising together with din reaches the latch output d0_l in 26.3 ns, and din
+alone, with we already high, also in 26.3 ns. At sf_0C_0v80, in a write
+that follows a write, le reopens 79 ns after clk falls, because the write
+drivers release late, and din reaches d0_l 32 ns after the next clk rises,
+while the latch is still open; write_path writes it. dle closes through
+le, so it falls 36.9 ns after clk rises at ss 0 C and 42.6 ns at sf 0 C,
+against 15.1 and 18.8 ns for le, and din must be held that much longer
+than the address. A version that closed dle on clk_b with le_b (22.2 ns at
+ss 0 C) lost that second write at sf_0C_0v80, because the data latch then
+had 23 ns to pass din before clk_b shut it. That version was taken back.
 
 Three cuts were not made:
 

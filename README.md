@@ -37,7 +37,10 @@ Rows that are not met, or not built, stand in `signoff/pending` with their reaso
 below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the schematic
 netlists of the read path that ends the read at clk falling and calibrates at 1.25 MHz, unless
 the row says otherwise. The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) are
-judged on the schematic cell; the extracted cell's figures are given beside them.
+judged on the schematic cell; the extracted cell's figures are given beside them. The five
+changes of the failure note on the supply current came after the pattern, full_array and
+cell_margins runs, which were not repeated; where a row names fewer corners after the cuts, the
+other corners' figures come from the runs before them.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
@@ -47,7 +50,7 @@ judged on the schematic cell; the extracted cell's figures are given beside them
 | pattern_errors | 0 | 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf), 0 (ff and fs, code 1) | all five | pattern | pending |
 | pattern_mismatch | 0 | 6 (sample 1, code 2), 0 (sample 2, code 6) | tt_27C_0v80, 2 samples | pattern | pending |
 | bitline_split | >= 40 mV | 85.8 (tt), 67.0 (ff), 80.2 mV (fs); none (ss); -150.7 mV (sf) | all five | pattern | pending |
-| read_access | <= 60 ns | 153 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
+| read_access | <= 60 ns | 146.7 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.078 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 7.72 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
@@ -60,27 +63,28 @@ The project's own rows are listed below.
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
 | cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
-| column_read_errors | 0 | 0 | all five | column_read | met |
-| column_latch_errors | 0 | 0 | all five | column_read | met |
-| read_split_code1 | 40 to 150 mV | 58.5 (ss) to 81.4 mV (fs) | all five | read_path | met |
-| read_floor_code1 | >= 0.5 V | 0.586 (ff) to 0.640 V (ss) | all five | read_path | met |
-| idle_rwl | >= 0.7 V | 0.789 V | sf_0C_0v80 | read_path | met |
-| read_path_errors | 0 | 0 | all five | read_path | met |
-| write_pulse_nested | >= 1 | 1 | all five | write_path | met |
-| write_errors | 0 | 0 | all five | write_path | met |
-| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
-| write_wordline_end | <= 200 ns | 102.7 (ff) to 129.7 ns (sf) | all five | write_path | met |
-| sense_offset, sigma | <= 8 mV | 5.77 (ss) to 6.81 mV (ff) | all five, 30 samples each | sense_offset | met |
-| sense_resolve, every sample | <= 6 ns | 2.37 (ff) to 5.84 ns (ss) | all five, 30 samples each | sense_offset | met |
+| column_read_errors | 0 | 0 | tt_27C_0v80 after the cuts, all five before | column_read | met |
+| column_latch_errors | 0 | 0 | tt_27C_0v80 after the cuts, all five before | column_read | met |
+| read_split_code1 | 40 to 150 mV | 50.0 (sf), 50.8 (ss), 51.7 mV (tt) | tt, ss and sf after the cuts | read_path | met |
+| read_floor_code1 | >= 0.5 V | 0.626 (tt) to 0.650 V (ss) | tt, ss and sf after the cuts | read_path | met |
+| idle_rwl | >= 0.7 V | 0.791 V | sf_0C_0v80 | read_path | met |
+| read_path_errors | 0 | 0 | tt, ss and sf after the cuts | read_path | met |
+| write_pulse_nested | >= 1 | 1 | tt, ss and sf after the cuts, all five before | write_path | met |
+| write_errors | 0 | 0 | tt, ss and sf after the cuts, all five before | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each, before the cuts | write_path | met |
+| write_wordline_end | <= 200 ns | 106.7 (tt), 122.8 (ss), 131.0 ns (sf); 102.7 ns (ff) before the cuts | all five | write_path | met |
+| sense_offset, sigma | <= 8 mV | 5.64 (ss), 5.98 mV (tt); 6.81 mV (ff) before the cuts | all five, 30 samples each | sense_offset | met |
+| sense_resolve, every sample | <= 6 ns | 5.71 (ss), 3.14 ns (tt); 2.37 ns (ff) before the cuts | all five, 30 samples each | sense_offset | met |
 
 The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at
 5 MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
-registers it (runs rp7_CORNER). The split at SAE grows by 27 to 37 mV a code, from 28.5 mV at
-code 0 (tt) to 262 mV at code 7 (ss). At ss_0C_0v80 the stages of a read at code 1 take 19.2 ns
-from the address pin to the latch, then 8.7 ns clk to rde, 8.2 ns rde to RWL, 60.2 ns RWL to SAE,
-14.2 ns to the sense amp's decision and 11.1 ns to the last dout. SAE at code 7 comes 248 ns after
-clk rises there, so calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step
-moved the code 0 split at tt from 28.5 to 41.6 mV, so the bench keeps 1 ns.
+registers it. With the delay chain of seven read-device copies on 60 fF units, the split at SAE
+grows by 15 to 18 mV a code at sf_0C_0v80 and by 19 to 28 mV a code at tt_27C_0v80 and
+ss_0C_0v80, from 28.3 mV at code 0 (tt) to 152 (sf) to 206 mV (tt) at code 7. At ss_0C_0v80 the stages of a read at code 1 take 19.2 ns from the address pin
+to the latch, then 8.4 ns clk to rde, 8.0 ns rde to RWL, 56.7 ns RWL to SAE, 12.8 ns to the sense
+amp's decision and 9.9 ns to the last dout. SAE at code 7 comes 214 ns after clk rises there, so
+calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step moved the code 0 split
+at tt from 28.5 to 41.6 mV on the earlier delay chain, so the bench keeps 1 ns.
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
@@ -203,12 +207,17 @@ The macro's ports are listed below. Commands are sampled on the rising edge of c
 | code | out | 3 | delay code in use |
 | VDD, VSS | supply | | retention rail and ground |
 
-The input latches are transparent while clk is low and no read or write pulse runs. Address and
-data must be set up 40 ns before clk rises (the setup of the pattern benches; the latch takes
-29 ns at sf 0 C). A read ends at clk falling, so the clk high time must cover the read at the
+The input latches are transparent while clk is low and no read or write pulse runs, and the 16
+data latches only while we is high as well. Address and data must be set up 40 ns before clk
+rises (the setup of the pattern benches; the latch takes 29 ns at sf 0 C), and we with them for a
+write: we rising together with din reaches the data latch output in 26.3 ns at ss 0 C, as din
+does with we already high. At sf 0 C, in a write that follows a write, le reopens 79 ns after clk
+falls, and din then reaches the data latch output 32 ns after the next clk rising, inside the write
+(write_path). The data latches close 36.9 ns after clk rises at ss 0 C and 42.6 ns at sf 0 C,
+against 15.1 and 18.8 ns for the address latches, so din must be held that long. A read ends at clk falling, so the clk high time must cover the read at the
 code in use. Calibration runs 111 clk cycles after the reset release and overwrites the array.
 At 0.8 V its clock must not exceed 1.25 MHz (400 ns clk high), because the longest code decides
-248 ns after clk rises at ss 0 C. A warm start that must keep the contents releases rst_n with
+214 ns after clk rises at ss 0 C. A warm start that must keep the contents releases rst_n with
 cal_bypass high and the saved code on code_in.
 
 ## 5. Set-up and tests
