@@ -76,15 +76,16 @@ The project's own rows are listed below.
 | sense_offset, sigma | <= 8 mV | 5.64 (ss), 5.98 mV (tt); 6.81 mV (ff) before the cuts | all five, 30 samples each | sense_offset | met |
 | sense_resolve, every sample | <= 6 ns | 5.71 (ss), 3.14 ns (tt); 2.37 ns (ff) before the cuts | all five, 30 samples each | sense_offset | met |
 
-The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at
-5 MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
+The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at 5
+MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
 registers it. With the delay chain of seven read-device copies on 60 fF units, the split at SAE
-grows by 15 to 18 mV a code at sf_0C_0v80 and by 19 to 28 mV a code at tt_27C_0v80 and
-ss_0C_0v80, from 28.3 mV at code 0 (tt) to 152 (sf) to 206 mV (tt) at code 7. At ss_0C_0v80 the stages of a read at code 1 take 19.2 ns from the address pin
-to the latch, then 8.4 ns clk to rde, 8.0 ns rde to RWL, 56.7 ns RWL to SAE, 12.8 ns to the sense
-amp's decision and 9.9 ns to the last dout. SAE at code 7 comes 214 ns after clk rises there, so
-calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step moved the code 0 split
-at tt from 28.5 to 41.6 mV on the earlier delay chain, so the bench keeps 1 ns.
+grows by 15 to 18 mV a code at sf_0C_0v80 and by 19 to 28 mV a code at tt_27C_0v80 and ss_0C_0v80,
+from 28.3 mV at code 0 (tt) to 152 (sf) to 206 mV (tt) at code 7. At ss_0C_0v80 the stages of a
+read at code 1 take 19.2 ns from the address pin to the latch, then 8.4 ns clk to rde, 8.0 ns rde
+to RWL, 56.7 ns RWL to SAE, 12.8 ns to the sense amp's decision and 9.9 ns to the last dout. SAE at
+code 7 comes 214 ns after clk rises there, so calibration needs a clk high time of 400 ns at 0.8 V.
+A 2 ns largest step moved the code 0 split at tt from 28.5 to 41.6 mV on the earlier delay chain,
+so the bench keeps 1 ns.
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
@@ -207,18 +208,18 @@ The macro's ports are listed below. Commands are sampled on the rising edge of c
 | code | out | 3 | delay code in use |
 | VDD, VSS | supply | | retention rail and ground |
 
-The input latches are transparent while clk is low and no read or write pulse runs, and the 16
-data latches only while we is high as well. Address and data must be set up 40 ns before clk
-rises (the setup of the pattern benches; the latch takes 29 ns at sf 0 C), and we with them for a
-write: we rising together with din reaches the data latch output in 26.3 ns at ss 0 C, as din
-does with we already high. At sf 0 C, in a write that follows a write, le reopens 79 ns after clk
-falls, and din then reaches the data latch output 32 ns after the next clk rising, inside the write
-(write_path). The data latches close 36.9 ns after clk rises at ss 0 C and 42.6 ns at sf 0 C,
-against 15.1 and 18.8 ns for the address latches, so din must be held that long. A read ends at clk falling, so the clk high time must cover the read at the
-code in use. Calibration runs 111 clk cycles after the reset release and overwrites the array.
-At 0.8 V its clock must not exceed 1.25 MHz (400 ns clk high), because the longest code decides
-214 ns after clk rises at ss 0 C. A warm start that must keep the contents releases rst_n with
-cal_bypass high and the saved code on code_in.
+The input latches are transparent while clk is low and no read or write pulse runs, and the 16 data
+latches only while we is high as well. Address and data must be set up 40 ns before clk rises (the
+setup of the pattern benches; the latch takes 29 ns at sf 0 C), and we with them for a write: we
+rising together with din reaches the data latch output in 26.3 ns at ss 0 C, as din does with we
+already high. At sf 0 C, in a write that follows a write, le reopens 79 ns after clk falls, and din
+then reaches the data latch output 32 ns after the next clk rising, inside the write (write_path).
+The data latches close 36.9 ns after clk rises at ss 0 C and 42.6 ns at sf 0 C, against 15.1 and
+18.8 ns for the address latches, so din must be held that long. A read ends at clk falling, so the
+clk high time must cover the read at the code in use. Calibration runs 111 clk cycles after the
+reset release and overwrites the array. At 0.8 V its clock must not exceed 1.25 MHz (400 ns clk
+high), because the longest code decides 214 ns after clk rises at ss 0 C. A warm start that must
+keep the contents releases rst_n with cal_bypass high and the saved code on code_in.
 
 ## 5. Set-up and tests
 
