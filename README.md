@@ -65,10 +65,10 @@ The project's own rows are listed below.
 | cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
 | column_read_errors | 0 | 0 | tt_27C_0v80 after the cuts, all five before | column_read | met |
 | column_latch_errors | 0 | 0 | tt_27C_0v80 after the cuts, all five before | column_read | met |
-| read_split_code1 | 40 to 150 mV | 50.0 (sf), 50.8 (ss), 51.7 mV (tt) | tt, ss and sf after the cuts | read_path | met |
-| read_floor_code1 | >= 0.5 V | 0.626 (tt) to 0.650 V (ss) | tt, ss and sf after the cuts | read_path | met |
+| read_split_code1 | 40 to 150 mV | 50.0 (sf), 50.8 (ss), 51.7 (tt and ff), 86.5 mV (fs) | all five, after the cuts | read_path | met |
+| read_floor_code1 | >= 0.5 V | 0.584 (fs) to 0.650 V (ss) | all five, after the cuts | read_path | met |
 | idle_rwl | >= 0.7 V | 0.791 V | sf_0C_0v80 | read_path | met |
-| read_path_errors | 0 | 0 | tt, ss and sf after the cuts | read_path | met |
+| read_path_errors | 0 | 0 | all five, after the cuts | read_path | met |
 | write_pulse_nested | >= 1 | 1 | tt, ss and sf after the cuts, all five before | write_path | met |
 | write_errors | 0 | 0 | tt, ss and sf after the cuts, all five before | write_path | met |
 | write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each, before the cuts | write_path | met |
@@ -79,13 +79,13 @@ The project's own rows are listed below.
 The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at 5
 MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
 registers it. With the delay chain of seven read-device copies on 60 fF units, the split at SAE
-grows by 15 to 18 mV a code at sf_0C_0v80 and by 19 to 28 mV a code at tt_27C_0v80 and ss_0C_0v80,
-from 28.3 mV at code 0 (tt) to 152 (sf) to 206 mV (tt) at code 7. At ss_0C_0v80 the stages of a
-read at code 1 take 19.2 ns from the address pin to the latch, then 8.4 ns clk to rde, 8.0 ns rde
-to RWL, 56.7 ns RWL to SAE, 12.8 ns to the sense amp's decision and 9.9 ns to the last dout. SAE at
-code 7 comes 214 ns after clk rises there, so calibration needs a clk high time of 400 ns at 0.8 V.
-A 2 ns largest step moved the code 0 split at tt from 28.5 to 41.6 mV on the earlier delay chain,
-so the bench keeps 1 ns.
+grows by 15 to 18 mV a code at sf_0C_0v80, by 19 to 28 mV a code at tt_27C_0v80 and ss_0C_0v80, and
+by up to 60 mV a code at fs_70C_0v80, from 28.3 mV at code 0 (tt) to 152 (sf) to 206 mV (tt) at
+code 7. At ss_0C_0v80 the stages of a read at code 1 take 19.2 ns from the address pin to the
+latch, then 8.4 ns clk to rde, 8.0 ns rde to RWL, 56.7 ns RWL to SAE, 12.8 ns to the sense amp's
+decision and 9.9 ns to the last dout. SAE at code 7 comes 214 ns after clk rises there, so
+calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step moved the code 0 split at
+tt from 28.5 to 41.6 mV on the earlier delay chain, so the bench keeps 1 ns.
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
