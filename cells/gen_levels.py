@@ -15,11 +15,10 @@ COLUMNS = 16
 FAR_ROW = ROWS - 1
 FAR_COLUMN = COLUMNS - 1
 
-# Wire estimates until the array is drawn. An array line crosses one cell
-# pitch (about 5 um) per cell on metal 1 or 2 at about 0.1 fF/um with fringe
-# and neighbours, so 0.5 fF a cell. Periphery nets are estimated from their
-# length along the array edge at the same 0.1 fF/um.
-WIRE_FF_PER_CELL = 0.5
+# Array lines get no wire estimate. The extracted bitcell and sram8t_load
+# each carry the line capacitance of one drawn cell pitch, so an estimate
+# here would count it twice. Periphery nets are estimated from their length
+# along the array edge at 0.1 fF/um with fringe and neighbours.
 PERIPHERY_WIRES_FF = {
     "clk": 10,     # pin to pulse generator and controller, 100 um
     "le": 15,      # 22 input latches along the edge, 150 um
@@ -105,16 +104,6 @@ def array(reduced):
                 one = checkerboard_bit(row, col)
                 ties = "vdd vss" if one else "vss vdd"
                 lines.append(f"xload_{row}_{col} {nets} {ties} vdd vss sram8t_load")
-
-    lines.append("* wire estimate, 0.5 fF a cell pitch")
-    line_ff = WIRE_FF_PER_CELL * COLUMNS
-    for row in range(ROWS):
-        lines.append(f"cw_wwl{row} wwl{row} vss {line_ff:g}f")
-        lines.append(f"cw_rwl{row} rwl{row} vss {line_ff:g}f")
-    line_ff = WIRE_FF_PER_CELL * ROWS
-    for col in range(COLUMNS):
-        for kind in ("wbl", "wblb", "rbl", "rblb"):
-            lines.append(f"cw_{kind}{col} {kind}{col} vss {line_ff:g}f")
 
     lines.append(".ends array16x16")
     return lines
