@@ -30,8 +30,6 @@ Xload12 wwl12  wbl wblb vdd vdd vdd hi lo vdd vss sram8t_load
 Xload13 wwl13  wbl wblb vdd vdd vdd lo hi vdd vss sram8t_load
 Xload14 wwl14  wbl wblb vdd vdd vdd hi lo vdd vss sram8t_load
 Xcell   wwl15  wbl wblb vdd vdd vdd vdd vss sram8t_cell
-Cw_wbl  wbl  vss 8f
-Cw_wblb wblb vss 8f
 .ends bench_column
 
 * ------------------------------------------------------------------
@@ -157,27 +155,13 @@ Xcol15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 * ------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------
+* The array lines have none: the extracted cell and sram8t_load carry
+* the drawn line capacitance of each cell pitch.
 Cw_clk  clk  vss 10f
 Cw_le   le   vss 15f
 Cw_le_b le_b vss 15f
 Cw_wde  wde  vss 10f
 Cw_wle  wle  vss 10f
-Cw_wwl0   wwl0   vss 8f
-Cw_wwl1   wwl1   vss 8f
-Cw_wwl2   wwl2   vss 8f
-Cw_wwl3   wwl3   vss 8f
-Cw_wwl4   wwl4   vss 8f
-Cw_wwl5   wwl5   vss 8f
-Cw_wwl6   wwl6   vss 8f
-Cw_wwl7   wwl7   vss 8f
-Cw_wwl8   wwl8   vss 8f
-Cw_wwl9   wwl9   vss 8f
-Cw_wwl10  wwl10  vss 8f
-Cw_wwl11  wwl11  vss 8f
-Cw_wwl12  wwl12  vss 8f
-Cw_wwl13  wwl13  vss 8f
-Cw_wwl14  wwl14  vss 8f
-Cw_wwl15  wwl15  vss 8f
 
 * far row holds 0 at the start
 .ic v(xcol0.xcell.q)=0 v(xcol1.xcell.q)=0 v(xcol2.xcell.q)=0 v(xcol3.xcell.q)=0 v(xcol4.xcell.q)=0 v(xcol5.xcell.q)=0 v(xcol6.xcell.q)=0 v(xcol7.xcell.q)=0
