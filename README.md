@@ -34,23 +34,29 @@ The figure below shows one access through the macro.
 
 The table gives every row of the specification with the figure that the named run produced.
 Rows that are not met, or not built, stand in `signoff/pending` with their reason. Every figure
-below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the schematic
-netlists of the read path that ends the read at clk falling and calibrates at 1.25 MHz, unless
-the row says otherwise. The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) are
-judged on the schematic cell; the extracted cell's figures are given beside them.
+below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the read path
+that ends the read at clk falling and calibrates at 1.25 MHz, with a schematic periphery.
+
+The macro's configuration gives sram8t_cell its layout, so every bitcell in every bench of the
+macro is the netlist extracted from the drawn cell, and every row, the bitcell rows included, is
+judged on it. The array lines carry the extracted capacitance of the cell or of its load and no
+wire estimate. A figure marked "extracted cell" comes from a run on that netlist (run folder in
+parentheses). A figure marked "schematic cell" comes from an earlier run on the schematic bitcell
+with 0.5 fF of estimated wire a cell pitch on every array line, and has not been repeated on the
+extracted cell.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
-| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
-| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV extracted cell, 138.7 mV schematic | fs_70C_0v80, 30 samples | cell_margins | met |
-| pattern_errors | 0 | 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf), 0 (ff and fs, code 1) | all five | pattern | pending |
-| pattern_mismatch | 0 | 6 (sample 1, code 2), 0 (sample 2, code 6) | tt_27C_0v80, 2 samples | pattern | pending |
-| bitline_split | >= 40 mV | 85.8 (tt), 67.0 (ff), 80.2 mV (fs); none (ss); -150.7 mV (sf) | all five | pattern | pending |
-| read_access | <= 60 ns | 153 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
-| full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
-| standby_leakage | <= 1.5 uA | 1.239 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 10.09 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | pending |
+| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell (cm_sf); 243 mV schematic cell | sf_0C_0v80, 30 samples | cell_margins | met |
+| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell (cm_sf); 243 mV schematic cell | sf_0C_0v80, 30 samples | cell_margins | met |
+| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV extracted cell (cm_fs); 138.7 mV schematic cell | fs_70C_0v80, 30 samples | cell_margins | met |
+| pattern_errors | 0 | schematic cell: 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf), 0 (ff and fs, code 1) | all five | pattern | pending |
+| pattern_mismatch | 0 | schematic cell: 6 (sample 1, code 2), 0 (sample 2, code 6) | tt_27C_0v80, 2 samples | pattern | pending |
+| bitline_split | >= 40 mV | schematic cell: 85.8 (tt), 67.0 (ff), 80.2 mV (fs); none (ss); -150.7 mV (sf) | all five | pattern | pending |
+| read_access | <= 60 ns | 153.3 ns in read_path (50 ns setup), extracted cell (rp_ext_ss) | ss_0C_0v80 | pattern | pending |
+| full_array_errors | 0 | 0, code 3, extracted cell (fa_ext_tt); 0, code 1, schematic cell (fa6_tt) | tt_27C_0v80 | full_array | met |
+| standby_leakage | <= 1.5 uA | 1.239 uA, schematic cell | ff_70C_0v80 | standby | met |
+| supply_current | <= 8 uA | 10.09 uA, schematic cell (19.0 uA on the first macro) | tt_27C_0v80 | supply | pending |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
 | controller and flow rows | | not built | | | pending |
@@ -59,17 +65,17 @@ The project's own rows are listed below.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
-| column_read_errors | 0 | 0 | all five | column_read | met |
-| column_latch_errors | 0 | 0 | all five | column_read | met |
-| read_split_code1 | 40 to 150 mV | 58.5 (ss) to 81.4 mV (fs) | all five | read_path | met |
-| read_floor_code1 | >= 0.5 V | 0.586 (ff) to 0.640 V (ss) | all five | read_path | met |
-| idle_rwl | >= 0.7 V | 0.789 V | sf_0C_0v80 | read_path | met |
-| read_path_errors | 0 | 0 | all five | read_path | met |
-| write_pulse_nested | >= 1 | 1 | all five | write_path | met |
-| write_errors | 0 | 0 | all five | write_path | met |
-| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
-| write_wordline_end | <= 200 ns | 102.7 (ff) to 129.7 ns (sf) | all five | write_path | met |
+| cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell (cm_sf) | sf_0C_0v80 | cell_margins | met |
+| column_read_errors | 0 | 0, schematic cell | all five | column_read | met |
+| column_latch_errors | 0 | 0, schematic cell | all five | column_read | met |
+| read_split_code1 | 40 to 150 mV | extracted cell: 65.9 (tt, rp_ext_tt), 64.2 mV (ss, rp_ext_ss); schematic cell: 58.5 (ss) to 81.4 mV (fs) | all five | read_path | met |
+| read_floor_code1 | >= 0.5 V | extracted cell: 0.663 (tt), 0.681 V (ss); schematic cell: 0.586 (ff) to 0.640 V (ss) | all five | read_path | met |
+| idle_rwl | >= 0.7 V | 0.789 V, schematic cell | sf_0C_0v80 | read_path | met |
+| read_path_errors | 0 | 0; extracted cell at tt and ss, schematic cell at all five | all five | read_path | met |
+| write_pulse_nested | >= 1 | 1; extracted cell at tt (wp_ext_tt), schematic cell at all five | all five | write_path | met |
+| write_errors | 0 | 0; extracted cell at tt (wp_ext_tt), schematic cell at all five | all five | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample, schematic cell; 0 in 10 samples at tt, extracted cell (wp_ext_tt) | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
+| write_wordline_end | <= 200 ns | 107.0 ns at tt, extracted cell (wp_ext_tt); schematic cell: 102.7 (ff) to 129.7 ns (sf) | all five | write_path | met |
 | sense_offset, sigma | <= 8 mV | 5.77 (ss) to 6.81 mV (ff) | all five, 30 samples each | sense_offset | met |
 | sense_resolve, every sample | <= 6 ns | 2.37 (ff) to 5.84 ns (ss) | all five, 30 samples each | sense_offset | met |
 
@@ -80,13 +86,24 @@ code 0 (tt) to 262 mV at code 7 (ss). At ss_0C_0v80 the stages of a read at code
 from the address pin to the latch, then 8.7 ns clk to rde, 8.2 ns rde to RWL, 60.2 ns RWL to SAE,
 14.2 ns to the sense amp's decision and 11.1 ns to the last dout. SAE at code 7 comes 248 ns after
 clk rises there, so calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step
-moved the code 0 split at tt from 28.5 to 41.6 mV, so the bench keeps 1 ns.
+moved the code 0 split at tt from 28.5 to 41.6 mV, so the bench keeps 1 ns. These figures are
+from the schematic cell.
+
+On the extracted cell (runs rp_ext_tt and rp_ext_ss) the split at code 1 is 68.7 mV in the load
+columns and 65.9 mV in the far column at tt, where the schematic far column gave 102 mV against
+60.3 mV in the load columns (run rp7_tt). The far column is now loaded as heavily as the others.
+At ss_0C_0v80 the stages of a read at code 1 take 19.2, 8.7, 8.5, 59.9, 14.2 and 11.1 ns in the
+order above, 153.3 ns from the address pin to the last dout.
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
-misreads mixed words at tt (pending list), while the full array, every cell a transistor cell,
-calibrates to code 1 and reads every word right at tt (run fa6_tt, 28 minutes). The
-sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
+misreads mixed words at tt (pending list), figures from the schematic cell. The full array, every
+cell the extracted transistor cell, calibrates to code 3 and reads every word right at tt (run
+fa_ext_tt, 41.5 minutes on a shared machine). The binary search found code 2 the shortest code
+that reads the checkerboard and its inverse, where the schematic cell gave code 1 (run fa6_tt,
+28 minutes).
+
+The sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
 latch): the StrongARM sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the
 difference finds the input that flips each sample. The write_path rows come from `--samples 0`
 and `--samples 10` runs on the schematic periphery with the extracted bitcell load; the write
@@ -173,9 +190,11 @@ neighbouring cells' lines, and the rest couples to the cell's own lines.
 | wbl, wblb | 1.218 | 0.947 |
 | rbl, rblb | 1.193 | 1.030 |
 
-These replace the estimate of 0.5 fF a cell pitch in `cells/gen_levels.py`, which is still added
-on top of them (`signoff/pending`). The access devices' charge in the load is still taken from
-the schematic cell at tt.
+These replace the estimate of 0.5 fF a cell pitch that `cells/gen_levels.py` put on every array
+line before the cell was drawn. The extracted bitcell carries about the same line capacitance
+inside its own netlist (1.27 fF on rbl, 1.31 fF on wbl, 1.13 fF on rwl and 2.37 fF on wwl), so
+the generated arrays and the write_path bench add no estimate to the array lines. The access
+devices' charge in the load is still taken from the schematic cell at tt (`signoff/pending`).
 
 ![tile](doc/plots/sram8t_tile.png)
 
