@@ -34,13 +34,21 @@ The figure below shows one access through the macro.
 
 The table gives every row of the specification with the figure that the named run produced.
 Rows that are not met, or not built, stand in `signoff/pending` with their reason. Every figure
-below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the schematic
-netlists of the read path that ends the read at clk falling and calibrates at 1.25 MHz, unless
-the row says otherwise. The bitcell rows (hold_snm, read_snm, write_margin, cell_restore) are
-judged on the schematic cell; the extracted cell's figures are given beside them. The five
-changes of the failure note on the supply current came after the pattern, full_array and
-cell_margins runs, which were not repeated; where a row names fewer corners after the cuts, the
-other corners' figures come from the runs before them.
+below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the read path
+that ends the read at clk falling and calibrates at 1.25 MHz, with a schematic periphery.
+
+The macro's configuration gives sram8t_cell its layout, so every bitcell in every bench of the
+macro is the netlist extracted from the drawn cell, and every row, the bitcell rows included, is
+judged on it. The array lines carry the extracted capacitance of the cell or of its load and no
+wire estimate. A figure marked "extracted cell" comes from a run on that netlist (run folder in
+parentheses). A figure marked "schematic cell" comes from an earlier run on the schematic bitcell
+with 0.5 fF of estimated wire a cell pitch on every array line, and has not been repeated on the
+extracted cell.
+
+The supply cuts of the failure note on the supply current and the extracted cell were made on
+separate copies of the design and joined afterwards. A figure marked "after the cuts" comes from
+the schematic cell with the cuts, one marked "extracted cell" from the extracted cell before the
+cuts, and the sign-off run of the joined design is recorded in doc/cpu.rst.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
@@ -87,11 +95,21 @@ decision and 9.9 ns to the last dout. SAE at code 7 comes 214 ns after clk rises
 calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step moved the code 0 split at
 tt from 28.5 to 41.6 mV on the earlier delay chain, so the bench keeps 1 ns.
 
+Before the cuts, on the extracted cell (runs rp_ext_tt and rp_ext_ss), the split at code 1 is 68.7 mV in the load
+columns and 65.9 mV in the far column at tt, where the schematic far column gave 102 mV against
+60.3 mV in the load columns (run rp7_tt). The far column is now loaded as heavily as the others.
+At ss_0C_0v80 the stages of a read at code 1 take 19.2, 8.7, 8.5, 59.9, 14.2 and 11.1 ns in the
+order above, 153.3 ns from the address pin to the last dout.
+
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
-misreads mixed words at tt (pending list), while the full array, every cell a transistor cell,
-calibrates to code 1 and reads every word right at tt (run fa6_tt, 28 minutes). The
-sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
+misreads mixed words at tt (pending list), figures from the schematic cell. The full array, every
+cell the extracted transistor cell, calibrates to code 3 and reads every word right at tt (run
+fa_ext_tt, 41.5 minutes on a shared machine). The binary search found code 2 the shortest code
+that reads the checkerboard and its inverse, where the schematic cell gave code 1 (run fa6_tt,
+28 minutes).
+
+The sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
 latch): the StrongARM sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the
 difference finds the input that flips each sample. The write_path rows come from `--samples 0`
 and `--samples 10` runs on the schematic periphery with the extracted bitcell load; the write
@@ -182,9 +200,11 @@ neighbouring cells' lines, and the rest couples to the cell's own lines.
 | wbl, wblb | 1.218 | 0.947 |
 | rbl, rblb | 1.193 | 1.030 |
 
-These replace the estimate of 0.5 fF a cell pitch in `cells/gen_levels.py`, which is still added
-on top of them (`signoff/pending`). The access devices' charge in the load is still taken from
-the schematic cell at tt.
+These replace the estimate of 0.5 fF a cell pitch that `cells/gen_levels.py` put on every array
+line before the cell was drawn. The extracted bitcell carries about the same line capacitance
+inside its own netlist (1.27 fF on rbl, 1.31 fF on wbl, 1.13 fF on rwl and 2.37 fF on wwl), so
+the generated arrays and the write_path bench add no estimate to the array lines. The access
+devices' charge in the load is still taken from the schematic cell at tt (`signoff/pending`).
 
 ![tile](doc/plots/sram8t_tile.png)
 
