@@ -28,10 +28,14 @@ with the estimate still in place, split 60.3 mV at code 1 in the load columns an
 schematic far column (run rp7_tt). A diagnostic copy of that deck on the full array with every
 cell extracted split 51.4 mV and read every word right at codes 0 to 7 (832 s).
 
-That failing run saved no waveforms, and its read and write timing was replaced for other
-failures before it was repeated. A rerun of its deck with the stored state of every cell
-measured during calibration was started but did not finish in the time given, so the mechanism
-by which the heavier lines turned into wrong bits in that netlist is not established.
+The failing deck itself (its run.sp and extracted cell, with the controller built from the same
+RTL) was run again with ngspice alone, which left trtol at 1 where the sign-off run had set
+xtrtol to 3. It calibrated to code 1 with no wrong bit and cal_fail low (2347 s, 23,281 time
+points against 15,739), and the stored state of all 256 cells at 40, 70 and 100 us was the
+written checkerboard. The circuit of that netlist therefore wrote and read the array, and the
+failure followed the coarser time step of trtol 3 on the heavier lines, in a read that decides
+on a split of tens of mV. Which read went wrong at trtol 3 was not traced, because that run
+saved no waveforms.
 
 Fix
 ---
@@ -40,4 +44,5 @@ write_path testbench lost the same estimate on its write bitlines and wordlines,
 extracted cell and sram8t_load already carry the drawn line capacitance. The macro's
 configuration gives sram8t_cell its layout again. On the present read path, every cell
 extracted, the full_array testbench at tt_27C_0v80 calibrates to code 3 with no wrong bit
-(run fa_ext_tt), where the schematic cell gave code 1.
+(run fa_ext_tt), where the schematic cell gave code 1. That run still uses xtrtol 3, so its
+code may also move with the time step.
