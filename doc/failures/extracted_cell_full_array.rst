@@ -32,9 +32,9 @@ The failing deck itself (its run.sp and extracted cell, with the controller buil
 RTL) was run again with ngspice alone, which left trtol at 1 where the sign-off run had set
 xtrtol to 3. It calibrated to code 1 with no wrong bit and cal_fail low (2347 s, 23,281 time
 points against 15,739), and the stored state of all 256 cells at 40, 70 and 100 us was the
-written checkerboard. The circuit of that netlist therefore wrote and read the array, and the
-failure followed the coarser time step of trtol 3 on the heavier lines, in a read that decides
-on a split of tens of mV. Which read went wrong at trtol 3 was not traced, because that run
+written checkerboard. The circuit of that netlist therefore wrote and read the array. The
+failure points to the coarser time step of trtol 3 on the heavier lines, in reads that decide on
+splits of tens of mV, and not to the drawn cell. Only this one pair of runs supports it. Which read went wrong at trtol 3 was not traced, because that run
 saved no waveforms.
 
 Fix
