@@ -403,3 +403,57 @@ column's completion.
 
 The supply run adds about 7 CPU minutes to the sign-off run, which stays
 over its budget.
+
+8. Pattern run at a tighter tolerance
+=====================================
+
+The pattern bench misread mixed words at reltol 3e-3 and trtol 3, because
+the solver crossed the sense decision in one step (design failure note on
+the pattern time step). The runs below are copies of the deck that
+``signoff sim signoff/sunretainsram.toml pattern --corner CORNER --samples
+0`` wrote, each run to the end on one thread with four to six other
+simulations on the machine, on the read path before the supply cuts and
+with the schematic cell. The CPU time is the analysis time that ngspice
+printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 12 36
+
+   * - Corner
+     - Setting
+     - CPU minutes
+     - Result
+   * - tt_27C_0v80
+     - reltol 3e-3, trtol 3, 100 ns step limit
+     - 17.5
+     - 38 wrong bits, code 2
+   * - tt_27C_0v80
+     - reltol 1e-3, trtol 1, 10 ns step limit
+     - 35.1
+     - 0, code 1
+   * - tt_27C_0v80
+     - reltol 3e-3, trtol 1
+     - 24.8
+     - 0, code 1
+   * - tt_27C_0v80
+     - reltol 1e-3, trtol 3 (the committed bench)
+     - 25.8
+     - 0, code 1
+   * - sf_0C_0v80
+     - the committed bench
+     - 24.7
+     - 15 wrong bits, code 3
+   * - ss_0C_0v80
+     - the committed bench
+     - 25.8
+     - 79 wrong bits, code 3
+
+A pattern run therefore takes about 26 CPU minutes in place of 18, and
+the eight pattern runs of a sign-off run about 205. The first
+ss_0C_0v80 run at the committed setting was stopped by signoff's default
+time-out of 30 minutes of wall time on a loaded machine, so the pattern
+bench has a 60 minute time-out, as the full array has. The full
+array with the extracted cell took 41.5 CPU minutes at the sign-off's own
+tolerances (design failure note on the extracted cell in the full array),
+over the 30 minute bound for one run.
