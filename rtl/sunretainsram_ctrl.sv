@@ -80,8 +80,12 @@ module sunretainsram_ctrl (
         return word[0] ? 16'hAAAA : 16'h5555;
     endfunction
 
+    // The bounds are summed at five bits, because low and high are both 8
+    // once no code has passed.
+    logic [4:0] bounds_sum;
     logic [3:0] middle;
-    assign middle = (low + high) >> 1;
+    assign bounds_sum = low + high;
+    assign middle     = bounds_sum[4:1];
 
     logic last_step;
     always_comb
@@ -128,13 +132,15 @@ module sunretainsram_ctrl (
                         // A probe with nothing left to narrow still runs, so the
                         // search always takes four probes.
                         logic [3:0] next_low, next_high, next_middle;
+                        logic [4:0] next_sum;
                         next_low  = low;
                         next_high = high;
                         if (low != high) begin
                             if (error_seen) next_low  = middle + 4'd1;
                             else            next_high = middle;
                         end
-                        next_middle = (next_low + next_high) >> 1;
+                        next_sum    = next_low + next_high;
+                        next_middle = next_sum[4:1];
                         low   <= next_low;
                         high  <= next_high;
                         probe <= probe + 3'd1;
