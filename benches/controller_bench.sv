@@ -446,13 +446,15 @@ module controller_bench;
         if (cal_fail !== expect_fail)
             miss($sformatf("cal_fail %0d, the verify read gives %0d", cal_fail, expect_fail));
 
-        // A pass/fail profile also fixes the answer: the first code from which
-        // every code passes, plus one, saturating at 7.
+        // A pass/fail profile in which errors never return above a passing
+        // code also fixes the answer: the first passing code plus one,
+        // saturating at 7.
         pass_fail  = 1'b1;
         first_pass = 8;
         for (int table_code = 7; table_code >= 0; table_code--) begin
             if (error_rate[table_code] != 0.0 && error_rate[table_code] != 1.0) pass_fail = 1'b0;
             if (error_rate[table_code] == 0.0 && first_pass == table_code + 1) first_pass = table_code;
+            if (error_rate[table_code] == 0.0 && first_pass != table_code)     pass_fail = 1'b0;
         end
         if (pass_fail) begin
             if (code !== ((first_pass >= 7) ? 3'd7 : 3'(first_pass + 1)))
