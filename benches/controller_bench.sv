@@ -376,7 +376,7 @@ module controller_bench;
     // between 0 and 1 is checked as strictly as a pass/fail one.
     task automatic calibration_case(input string name, input string path);
         int         edges, low, high, middle, probe_code, margin, index;
-        logic       wrong, probe_wrong, code_miss, addr_miss, expect_fail;
+        logic       probe_wrong, code_miss, addr_miss, expect_fail;
         int         first_pass;
         logic       pass_fail;
 
@@ -547,6 +547,8 @@ module controller_bench;
             $fclose(fd);
         end
         if ($value$plusargs("profile=%s", single)) begin
+            if (cases >= MAX_CASES)
+                $fatal(1, "more than %0d error profiles", MAX_CASES);
             names[cases] = "profile";
             paths[cases] = single;
             cases++;
