@@ -64,7 +64,9 @@ cuts, and the sign-off run of the joined design is recorded in doc/cpu.rst.
 | supply_current | <= 8 uA | 7.72 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
-| controller and flow rows | | not built | | | pending |
+| controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
+| controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
+| flow rows | | not built | | | pending |
 
 The project's own rows are listed below.
 
@@ -114,6 +116,30 @@ latch): the StrongARM sees two 25 fF bitlines held near VDD through 200 kohm, an
 difference finds the input that flips each sample. The write_path rows come from `--samples 0`
 and `--samples 10` runs on the schematic periphery with the extracted bitcell load; the write
 wordline ends at clk falling, so the clk high time has a least value.
+
+The controller rows come from logic simulation of the RTL in Icarus, not from the model, a
+schematic or a layout, in the runs `signoff sim signoff/sunretainsram.toml controller_bench` and
+`signoff sim signoff/sunretainsram.toml controller_reset`, each made once with no corner. The
+controller bench runs the controller against a behavioural array of 16 words whose reads flip each
+bit with a chance set for each delay code by an error profile, a table of code and bit error rate.
+The profiles in `tests/cases/controller` give a first passing code of 0 to 7, no passing code, and
+rates between 0 and 1. For each profile the bench holds the four probes and the verify read to a
+binary search fed with the errors that it injected, and checks the code with its margin, cal_fail,
+the checkerboard writes, ready on the 111th clk edge, the random user commands kept out of the
+array until ready, the port's return to the user, user writes and reads, and a gated clock that
+stays low after ready. Sixteen warm starts follow, one at each code_in and eight released within
+1 ns of a clk rising or falling edge with cal_bypass high. Every failing check is printed as a miss
+and counted in the failures figure. Its first run found the fourth probe at code 0 when no code
+passes, which the failure note on the fourth probe describes. The supply and standby figures above
+come from the controller synthesized before that fix and have not been repeated.
+
+The reset test starts one controller with every state and input unknown and rst_n falling from
+unknown, and another with rst_n low from time zero, which gives no falling edge in a logic
+simulation. It counts, for each output, the unknown values seen 1 ns after every clk edge once reset
+has been held across two rising edges, through calibration, a reset while the clock gate is asleep
+and a reset in the search followed by a warm start. The clock starts only after rst_n falls,
+because an edge while rst_n is unknown takes the run branch of every flop in an RTL simulation and
+would hide a flop without reset.
 
 The supply and standby benches feed each block group of the core, and the controller, from a
 source of its own, and print each group's current beside the total, named after the group (for
@@ -276,10 +302,10 @@ the present netlists exists yet (pending list).
 | cells | one leaf subcircuit a file, hand-written; `gen_levels.py` and the levels it writes (column, arrays, core, top) |
 | layout | the klayout.db script of the bitcell, dummy cell and tile, and the writer of the tile's netlist |
 | rtl | the controller, its synthesis script and the writer of its kit-cell netlist |
-| benches | ngspice decks, their stimulus generators and generated stimulus, the co-simulation wrapper |
+| benches | ngspice decks, their stimulus generators and generated stimulus, the co-simulation wrapper, the controller's Icarus benches |
 | signoff | the sign-off configuration, the copy of the locked limits, the pending list |
 | crossings | the configuration of the crossing corners, outside CI |
-| tests | pytest of the project's scripts and measures, and a controller cycle bench |
+| tests | pytest of the project's scripts and measures, a controller cycle bench, and the error profiles of the controller bench |
 | doc | design review table, CPU record, generator of the crossings record, design failure notes, plots and their scripts |
 
 Tools used from the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with
