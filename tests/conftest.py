@@ -5,5 +5,5 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-for folder in ("cells", "benches", "rtl", "doc", "doc/plots"):
+for folder in ("cells", "benches", "rtl", "doc", "doc/plots", "flow"):
     sys.path.insert(0, str(ROOT / folder))
