@@ -16,7 +16,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 
-.PHONY: all build layout loads plots sim test pytest signoff generate crossings clean
+.PHONY: all build layout loads plots sim test pytest signoff generate crossings flow clean
 
 all: sim
 
@@ -78,6 +78,10 @@ build/loads/sram8t_load.sp: build/extracted/sram8t_tile.spice cells/gen_loads.py
 # one bench at one corner while designing: make sim BENCH=pattern CORNER=ss_0C_0v80
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# controller through the stock OpenROAD flow
+flow:
+	flow/run.sh build/flow
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -64,7 +64,12 @@ cuts, and the sign-off run of the joined design is recorded in doc/cpu.rst.
 | supply_current | <= 8 uA | 7.72 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
 | low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
-| controller and flow rows | | not built | | | pending |
+| controller rows | | not built | | | pending |
+| flow_violations | 0 | 0 | flow's own slow and fast corners | flow | met |
+| flow_setup_slow | >= 0 ns | 42.370 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_setup_fast | >= 0 ns | 57.573 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_hold_slow | >= 0 ns | 1.850 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_hold_fast | >= 0 ns | 0.100 ns | ff_n40C_1v95 Liberty | flow | met |
 
 The project's own rows are listed below.
 
@@ -144,6 +149,39 @@ not the design budget of 7.3 uA. The sense, delay, latch and row groups still ex
 share, while the read, bitline and replica groups stay well inside theirs. The design failure note
 on the supply current gives the five changes that cut the charge and what each one saved. No
 pfet_01v8_lvt is used anywhere in the macro.
+
+The controller goes through the stock OpenROAD-flow-scripts flow for sky130hd by `flow/run.sh`,
+which the flow bench starts in its own run folder. The flow synthesises the controller's RTL with
+Yosys, places it, builds the clock tree, routes it and extracts the routed wires, repairing timing
+at two corners: slow, the kit's ss_n40C_1v28 Liberty, and fast, its ff_n40C_1v95 Liberty. The kit
+has no Liberty at 0.8 V, so the slow corner is its lowest-supply slow view, and these slacks do not
+cover the controller on the retention rail. OpenSTA then times the routed netlist with its
+extracted parasitics at each corner in a session of its own, with a 5 % derate (0.95 early, 1.05
+late) on every delay. The clock period is 200 ns, the 5 MHz user clock. Calibration runs at
+1.25 MHz at most, but the reset synchroniser, the clock gate latch and cal_sel run on clk at the
+user clock, and a bypass start runs the sequencer on it, so the faster clock is the one that
+binds. Every input and output is given 40 ns of the cycle outside the controller, the address and
+data setup of the macro's input latches. Clock uncertainty is 1 ns for setup and 0.1 ns for hold,
+and the flow repairs hold to a margin of 0.1 ns.
+
+The table gives the figures of the run `signoff sim signoff/sunretainsram.toml flow -j 1 --out
+build/sim/flow`, which come from the flow's own routed and extracted layout, not from a
+simulation.
+
+| Figure | Value | Worst path |
+|--------|-------|------------|
+| detailed-route violations | 0 | |
+| nets with antenna violations | 0 | |
+| setup slack, slow | 42.370 ns | cal_sel, launched at clk falling, to its output port |
+| setup slack, fast | 57.573 ns | cal_sel to its output port |
+| hold slack, slow | 1.850 ns | release_sync[0] to release_sync[1] |
+| hold slack, fast | 0.100 ns | release_sync[0] to release_sync[1] |
+| cells after synthesis | 278 | |
+| CPU time of the flow | 3.0 min (179.8 s) in 2.1 min of wall time on two cores | |
+
+The routed netlist is the flow's own synthesis. The transistor benches simulate the netlist that
+`rtl/synth.tcl` writes, and the transistor run of the routed controller against the macro's dout
+timing at 0.8 V is still open (pending list).
 
 ## 3. Layout
 
@@ -258,7 +296,8 @@ list, `signoff/pending`, which CI prints.
 
 Other targets: `make sim BENCH=cell_margins CORNER=ss_0C_0v80` runs one bench at one corner,
 `make layout` draws the bitcell, dummy and tile, `make loads` checks the cell load against the
-extracted tile, and `make generate` rewrites the generated netlists and stimulus from their
+extracted tile, `make flow` runs the controller through the OpenROAD flow in `build/flow` and
+prints its figures, and `make generate` rewrites the generated netlists and stimulus from their
 scripts.
 
 `make crossings` runs each block's shortest bench once, outside CI, at the corners where the
@@ -276,6 +315,7 @@ the present netlists exists yet (pending list).
 | cells | one leaf subcircuit a file, hand-written; `gen_levels.py` and the levels it writes (column, arrays, core, top) |
 | layout | the klayout.db script of the bitcell, dummy cell and tile, and the writer of the tile's netlist |
 | rtl | the controller, its synthesis script and the writer of its kit-cell netlist |
+| flow | the controller's configuration and constraints for the OpenROAD flow, its run script and the reader of its reports |
 | benches | ngspice decks, their stimulus generators and generated stimulus, the co-simulation wrapper |
 | signoff | the sign-off configuration, the copy of the locked limits, the pending list |
 | crossings | the configuration of the crossing corners, outside CI |
@@ -284,4 +324,5 @@ the present netlists exists yet (pending list).
 
 Tools used from the machine: ngspice 45 with d_cosim and Icarus Verilog 13 (ivlng), Yosys with
 read_slang, the SKY130 kit (sky130A), KLayout 0.30 with its Python module (in `$PYTHON_EXE`),
-Magic and netgen (run by `signoff`), and `signoff`. Python packages: pytest.
+Magic and netgen (run by `signoff`), OpenROAD 26Q2 with OpenROAD-flow-scripts (in `$FLOW_HOME`),
+and `signoff`. Python packages: pytest.
