@@ -67,10 +67,10 @@ cuts, and the sign-off run of the joined design is recorded in doc/cpu.rst.
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
 | flow_violations | 0 | 0 | flow's own slow and fast corners | flow | met |
-| flow_setup_slow | >= 0 ns | 42.370 ns | ss_n40C_1v28 Liberty | flow | met |
-| flow_setup_fast | >= 0 ns | 57.573 ns | ff_n40C_1v95 Liberty | flow | met |
-| flow_hold_slow | >= 0 ns | 1.850 ns | ss_n40C_1v28 Liberty | flow | met |
-| flow_hold_fast | >= 0 ns | 0.100 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_setup_slow | >= 0 ns | 42.359 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_setup_fast | >= 0 ns | 57.571 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_hold_slow | >= 0 ns | 0.881 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_hold_fast | >= 0 ns | 0.108 ns | ff_n40C_1v95 Liberty | flow | met |
 
 The project's own rows are listed below.
 
@@ -189,20 +189,20 @@ binds. Every input and output is given 40 ns of the cycle outside the controller
 data setup of the macro's input latches. Clock uncertainty is 1 ns for setup and 0.1 ns for hold,
 and the flow repairs hold to a margin of 0.1 ns.
 
-The table gives the figures of the run `signoff sim signoff/sunretainsram.toml flow -j 1 --out
-build/sim/flow`, which come from the flow's own routed and extracted layout, not from a
+The table gives the figures of the run `signoff sim signoff/sunretainsram.toml flow --out
+build/signoff/flw`, on the RTL with the search bound fix, which come from the flow's own routed and extracted layout, not from a
 simulation.
 
 | Figure | Value | Worst path |
 |--------|-------|------------|
 | detailed-route violations | 0 | |
 | nets with antenna violations | 0 | |
-| setup slack, slow | 42.370 ns | cal_sel, launched at clk falling, to its output port |
-| setup slack, fast | 57.573 ns | cal_sel to its output port |
-| hold slack, slow | 1.850 ns | release_sync[0] to release_sync[1] |
-| hold slack, fast | 0.100 ns | release_sync[0] to release_sync[1] |
+| setup slack, slow | 42.359 ns | cal_sel, launched at clk falling, to its output port |
+| setup slack, fast | 57.571 ns | cal_sel to its output port |
+| hold slack, slow | 0.881 ns | |
+| hold slack, fast | 0.108 ns | |
 | cells after synthesis | 278 | |
-| CPU time of the flow | 3.0 min (179.8 s) in 2.1 min of wall time on two cores | |
+| CPU time of the flow | 3.5 min (211.4 s) in 2.0 min of wall time on two cores | |
 
 The routed netlist is the flow's own synthesis. The transistor benches simulate the netlist that
 `rtl/synth.tcl` writes, and the transistor run of the routed controller against the macro's dout
