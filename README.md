@@ -201,7 +201,7 @@ simulation.
 | setup slack, fast | 57.571 ns | cal_sel to its output port |
 | hold slack, slow | 0.881 ns | |
 | hold slack, fast | 0.108 ns | |
-| cells after synthesis | 278 | |
+| cells after synthesis | 258 | |
 | CPU time of the flow | 3.5 min (211.4 s) in 2.0 min of wall time on two cores | |
 
 The routed netlist is the flow's own synthesis. The transistor benches simulate the netlist that
