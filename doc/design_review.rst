@@ -242,7 +242,10 @@ extracted bitcell.
      - CI took 265 CPU minutes.
      - blocks landing
      - Calibration clock in the pattern benches at 2.5 MHz, a shorter user
-       sequence and trtol 3 for the co-simulated benches.
+       sequence and trtol 3 for the co-simulated benches. trtol 3 with
+       reltol 3e-3 stepped across the sense decision and latched sense amps
+       against their split, so the pattern bench runs at reltol 1e-3 (design
+       failure note on the pattern time step), and the budget is not met.
      - the CPU record of the CI run
    * - F10
      - The 0.42/0.15 read device spread the split over a decade.
