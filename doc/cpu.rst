@@ -457,3 +457,51 @@ bench has a 60 minute time-out, as the full array has. The full
 array with the extracted cell took 41.5 CPU minutes at the sign-off's own
 tolerances (design failure note on the extracted cell in the full array),
 over the 30 minute bound for one run.
+
+9. Closing sign-off run
+=======================
+
+``bash .ci/run`` on a clean clone of 9361905, with an empty HOME and
+FLOW_HOME unset, took about 71 minutes of wall time on eight cores. It
+ended SIGNOFF PASS for sram8t_cell and SIGNOFF FAIL for sunretainsram,
+whose only failure outside the pending list was the pending row of
+pattern_mismatch, which had nothing left to fail (both mismatch samples
+read every word). That row was then removed from the pending list, with no
+other change to what the run judges. The table gives the CPU minutes that
+ngspice printed for each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 50
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run
+   * - pattern
+     - 8
+     - 208.5
+     - 29.0 (mismatch sample 2 at tt_27C_0v80)
+   * - full_array
+     - 1
+     - 37.5
+     - 37.5, over the 30 minute bound
+   * - read_path
+     - 5
+     - 34.1
+     - 7.4
+   * - supply
+     - 1
+     - 17.7
+     - 17.7
+   * - standby
+     - 1
+     - 1.5
+     - 1.5
+
+write_path, sense_offset, cell_margins and column_read print no analysis
+time. Taken at about 43 minutes from section 5, with about 3.5 minutes for
+the flow and under a minute for the two Icarus benches, the run needs about
+345 CPU minutes against the budget of 160, which is not met. The full
+array, at 37.5 minutes, is over the 30 minute bound for one run, and the
+pattern runs at the tighter tolerance come within a minute of it.
