@@ -32,38 +32,29 @@ The figure below shows one access through the macro.
 
 ## 2. Results
 
-The table gives every row of the specification with the figure that the named run produced.
-Rows that are not met, or not built, stand in `signoff/pending` with their reason. Every figure
-below comes from `signoff sim signoff/sunretainsram.toml BENCH --corner CORNER` on the read path
-that ends the read at clk falling and calibrates at 1.25 MHz, with a schematic periphery.
-
-The macro's configuration gives sram8t_cell its layout, so every bitcell in every bench of the
-macro is the netlist extracted from the drawn cell, and every row, the bitcell rows included, is
-judged on it. The array lines carry the extracted capacitance of the cell or of its load and no
-wire estimate. A figure marked "extracted cell" comes from a run on that netlist (run folder in
-parentheses). A figure marked "schematic cell" comes from an earlier run on the schematic bitcell
-with 0.5 fF of estimated wire a cell pitch on every array line, and has not been repeated on the
-extracted cell.
-
-The supply cuts of the failure note on the supply current and the extracted cell were made on
-separate copies of the design and joined afterwards. A figure marked "after the cuts" comes from
-the schematic cell with the cuts, one marked "extracted cell" from the extracted cell before the
-cuts, and the sign-off run of the joined design is recorded in doc/cpu.rst.
+The table gives every row of the specification with the figure of the closing sign-off run
+(`bash .ci/run` on a clean clone of 9361905, CPU record section 9) unless the row names another
+run. Rows that are not met, or not built, stand in `signoff/pending` with their reason. In that run
+every bitcell of every bench is the netlist extracted from the drawn cell (layout key on
+sram8t_cell), the array lines carry the extracted capacitance of the cell or of its load and no
+wire estimate, and the periphery is the schematic, so signoff reports the macro's rows as met or
+missed on the schematic. The pattern bench runs at reltol 1e-3 (design failure note on the
+pattern time step).
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
-| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
-| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV extracted cell, 243 mV schematic | sf_0C_0v80, 30 samples | cell_margins | met |
-| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV extracted cell, 138.7 mV schematic | fs_70C_0v80, 30 samples | cell_margins | met |
-| pattern_errors | 0 | 38 (tt, code 2), 79 (ss, code 5), 9 and cal_fail (sf), 0 (ff and fs, code 1) | all five | pattern | pending |
-| pattern_mismatch | 0 | 6 (sample 1, code 2), 0 (sample 2, code 6) | tt_27C_0v80, 2 samples | pattern | pending |
-| bitline_split | >= 40 mV | 85.8 (tt), 67.0 (ff), 80.2 mV (fs); none (ss); -150.7 mV (sf) | all five | pattern | pending |
-| read_access | <= 60 ns | 146.7 ns in read_path (50 ns setup) | ss_0C_0v80 | pattern | pending |
-| full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
+| hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
+| read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
+| write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV, extracted cell | fs_70C_0v80, 30 samples | cell_margins | met |
+| pattern_errors | 0 | 0 at tt, ff and fs (code 1); 1 at ss (code 1); 30 at sf (code 7) | all five | pattern | pending |
+| pattern_mismatch | 0 | 0 in both samples (codes 1 and 2) | tt_27C_0v80, 2 samples | pattern | met |
+| bitline_split | >= 40 mV | 44.4 (tt), 43.5 (ss), 48.7 (ff), 83.8 mV (fs); -0.3 mV (sf, code 7) | all five | pattern | pending |
+| read_access | <= 60 ns | 139.2 ns (40 ns setup); attempts in doc/read_access.rst | ss_0C_0v80 | pattern | pending |
+| full_array_errors | 0 | 0, code 4 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.078 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 7.72 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
+| supply_current | <= 8 uA | 7.73 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
-| low_supply (stretch) | 0 | printed by the sign-off run | tt_27C_0v80, 0.7 V | pattern | printed only |
+| low_supply (stretch) | 0 | 55 wrong bits (code 1) | tt_27C_0v80, 0.7 V | pattern | printed only |
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
 | flow_violations | 0 | 0 | flow's own slow and fast corners | flow | met |
@@ -72,23 +63,29 @@ cuts, and the sign-off run of the joined design is recorded in doc/cpu.rst.
 | flow_hold_slow | >= 0 ns | 0.881 ns | ss_n40C_1v28 Liberty | flow | met |
 | flow_hold_fast | >= 0 ns | 0.108 ns | ff_n40C_1v95 Liberty | flow | met |
 
-The project's own rows are listed below.
+The mismatch samples split 20.5 and 33.5 mV at their least far-row read, below the 40 mV of
+bitline_split, which judges the nominal devices only; the rows on split with mismatch are not
+built (pending list). The full array calibrated to code 4 where the reduced array gives code 1.
+It runs at the sign-off's own tolerances (reltol 3e-3, trtol 3), at which the pattern bench
+rejected passing codes, so its code is not taken as the design's.
+
+The project's own rows are listed below, from the same run.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
 | cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
-| column_read_errors | 0 | 0 | tt_27C_0v80 after the cuts, all five before | column_read | met |
-| column_latch_errors | 0 | 0 | tt_27C_0v80 after the cuts, all five before | column_read | met |
-| read_split_code1 | 40 to 150 mV | 50.0 (sf), 50.8 (ss), 51.7 (tt and ff), 86.5 mV (fs) | all five, after the cuts | read_path | met |
-| read_floor_code1 | >= 0.5 V | 0.584 (fs) to 0.650 V (ss) | all five, after the cuts | read_path | met |
-| idle_rwl | >= 0.7 V | 0.791 V | sf_0C_0v80 | read_path | met |
-| read_path_errors | 0 | 0 | all five, after the cuts | read_path | met |
-| write_pulse_nested | >= 1 | 1 | tt, ss and sf after the cuts, all five before | write_path | met |
-| write_errors | 0 | 0 | tt, ss and sf after the cuts, all five before | write_path | met |
-| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each, before the cuts | write_path | met |
-| write_wordline_end | <= 200 ns | 106.7 (tt), 122.8 (ss), 131.0 ns (sf); 102.7 ns (ff) before the cuts | all five | write_path | met |
-| sense_offset, sigma | <= 8 mV | 5.64 (ss), 5.98 mV (tt); 6.81 mV (ff) before the cuts | all five, 30 samples each | sense_offset | met |
-| sense_resolve, every sample | <= 6 ns | 5.71 (ss), 3.14 ns (tt); 2.37 ns (ff) before the cuts | all five, 30 samples each | sense_offset | met |
+| column_read_errors | 0 | 0 | all five | column_read | met |
+| column_latch_errors | 0 | 0 | all five | column_read | met |
+| read_split_code1 | 40 to 150 mV | 54.3 (sf) to 95.1 mV | all five | read_path | met |
+| read_floor_code1 | >= 0.5 V | 0.638 (fs) to 0.689 V | all five | read_path | met |
+| idle_rwl | >= 0.7 V | 0.789 V | sf_0C_0v80 | read_path | met |
+| read_path_errors | 0 | 0 | all five | read_path | met |
+| write_pulse_nested | >= 1 | 1 | all five | write_path | met |
+| write_errors | 0 | 0 | all five | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
+| write_wordline_end | <= 200 ns | 103.6 to 130.9 ns (sf) | all five | write_path | met |
+| sense_offset, sigma | <= 8 mV | 5.64 to 6.60 mV (ff) | all five, 30 samples each | sense_offset | met |
+| sense_resolve, every sample | <= 6 ns | 1.69 to 5.71 ns (ss) | all five, 30 samples each | sense_offset | met |
 
 The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at 5
 MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
@@ -108,12 +105,11 @@ At ss_0C_0v80 the stages of a read at code 1 take 19.2, 8.7, 8.5, 59.9, 14.2 and
 order above, 153.3 ns from the address pin to the last dout.
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
-others as the extracted cell load. With the present read path it miscalibrates at ss and sf and
-misreads mixed words at tt (pending list), figures from the schematic cell. The full array, every
-cell the extracted transistor cell, calibrates to code 3 and reads every word right at tt (run
-fa_ext_tt, 41.5 minutes on a shared machine). The binary search found code 2 the shortest code
-that reads the checkerboard and its inverse, where the schematic cell gave code 1 (run fa6_tt,
-28 minutes).
+others as the extracted cell load. It calibrates to code 1 and reads every word at tt, ff and fs.
+At ss_0C_0v80 one bit of the 38 reads is wrong at code 1, and at sf_0C_0v80 calibration rejects
+codes 0 to 5 and gives code 7, whose sense enable comes after the 100 ns clk high time of the
+5 MHz reads, although read_path reads codes 0 to 2 right at 5 MHz there. Both are open (pending
+list).
 
 The sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
 latch): the StrongARM sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the
@@ -135,7 +131,7 @@ stays low after ready. Sixteen warm starts follow, one at each code_in and eight
 1 ns of a clk rising or falling edge with cal_bypass high. Every failing check is printed as a miss
 and counted in the failures figure. Its first run found the fourth probe at code 0 when no code
 passes, which the failure note on the fourth probe describes. The supply and standby figures above
-come from the controller synthesized before that fix and have not been repeated.
+come from the controller synthesized after that fix.
 
 The reset test starts one controller with every state and input unknown and rst_n falling from
 unknown, and another with rst_n low from time zero, which gives no falling edge in a logic
@@ -149,25 +145,23 @@ The supply and standby benches feed each block group of the core, and the contro
 source of its own, and print each group's current beside the total, named after the group (for
 example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through the
 bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
-gives each group's current in the runs `signoff sim signoff/sunretainsram.toml supply --corner
-tt_27C_0v80` and `signoff sim signoff/sunretainsram.toml standby --corner ff_70C_0v80` on the
-present netlists, against the supply budget of 7.3 uA (1.45 pC a cycle). The column before the
-cuts comes from the same runs on the read path that still ended the read at the far column's
+gives each group's current in the closing sign-off run (extracted cell), against the supply budget of 7.3 uA (1.45 pC a cycle). The column before the
+cuts comes from supply and standby runs on the schematic cell and the read path that still ended the read at the far column's
 completion; the present read path has no supply figure from before the cuts.
 
 | Group | Blocks | Supply at tt (uA) | Before the cuts (uA) | Budget (uA) | Standby at ff 70 C (uA) |
 |-------|--------|-------------------|----------------------|-------------|-------------------------|
-| sense | sense amps, output latches and dout drivers | 3.148 | 3.378 | 1.75 | 0.091 |
-| delay | delay chain with its code units, SAE driver | 1.378 | 1.992 | 1.00 | 0.043 |
+| sense | sense amps, output latches and dout drivers | 3.143 | 3.378 | 1.75 | 0.091 |
+| delay | delay chain with its code units, SAE driver | 1.379 | 1.992 | 1.00 | 0.043 |
 | latch | input latches with the port mux, latch enables | 1.104 | 2.279 | 0.75 | 0.426 |
-| row | row select, read and write wordline drivers | 0.988 | 1.148 | 0.50 | 0.334 |
-| read | read timing and the rde driver | 0.612 | 0.727 | 2.00 | 0.043 |
-| bitline | read bitline precharge and equaliser | 0.304 | 0.334 | 0.50 | 0.000 |
+| row | row select, read and write wordline drivers | 1.000 | 1.148 | 0.50 | 0.334 |
+| read | read timing and the rde driver | 0.611 | 0.727 | 2.00 | 0.043 |
+| bitline | read bitline precharge and equaliser | 0.300 | 0.334 | 0.50 | 0.000 |
 | replica | replica row | 0.109 | 0.155 | 0.50 | 0.005 |
 | ctrl | controller | 0.078 | 0.077 | 0.25 | 0.003 |
-| write | write timing and write drivers | 0.004 | 0.004 | | 0.126 |
-| array | 256 bitcells | 0.001 | 0.001 | | 0.006 |
-| total | | 7.725 | 10.094 | 7.25 | 1.078 |
+| write | write timing and write drivers | 0.004 | 0.004 |  | 0.126 |
+| array | 256 bitcells | 0.002 | 0.001 |  | 0.006 |
+| total |  | 7.728 | 10.094 | 7.25 | 1.078 |
 
 The total meets the specification's 8 uA, with all 32 reads right and every cell at its rail, but
 not the design budget of 7.3 uA. The sense, delay, latch and row groups still exceed their
