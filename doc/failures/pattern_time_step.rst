@@ -58,7 +58,9 @@ Fix
 ---
 The pattern deck sets reltol 1e-3 after the sign-off's options, so it
 overrides them for this bench alone. The full array keeps 3e-3 and trtol 3,
-because it would take about 41 minutes at 1e-3. Its run at those settings
-calibrated to code 1 and read every word correctly, as the tight pattern
-run does, but it carries the same hazard. Each pattern run now takes about
-25 CPU minutes in place of 18.
+because it would take well over 30 minutes at 1e-3. It carries the same
+hazard. On the schematic cell it calibrated to code 1 at those settings, as
+the tight pattern run does. In the closing sign-off run, on the extracted
+cell, it read every word but calibrated to code 4 (37.5 CPU minutes), where
+the pattern bench gives code 1, so its code is suspect. Each pattern run now
+takes about 25 CPU minutes in place of 18.
