@@ -7,16 +7,15 @@ from pathlib import Path
 
 import pytest
 
+from conftest import icarus_image
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/controller"
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    image = tmp_path_factory.mktemp("controller_bench") / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches/controller_bench.sv"),
-                    str(ROOT / "rtl/sunretainsram_ctrl.sv")], check=True, capture_output=True)
-    return image
+    return icarus_image(tmp_path_factory, "benches/controller_bench.sv")
 
 
 def run(image, *plusargs):

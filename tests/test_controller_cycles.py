@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import icarus_image
+
 import pattern_gen
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,10 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def simulation(tmp_path_factory):
-    image = tmp_path_factory.mktemp("ctrl") / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/ctrl_cycles_tb.sv"),
-                    str(ROOT / "rtl/sunretainsram_ctrl.sv")], check=True, capture_output=True)
-    return image
+    return icarus_image(tmp_path_factory, "tests/ctrl_cycles_tb.sv")
 
 
 def calibrate(image, first_pass):
