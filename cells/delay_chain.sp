@@ -35,14 +35,14 @@ XMR7   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 
 * leaves its bottom plate on a pfet to x, so the unit carries no charge
 * until x has fallen past the cut, and an nfet grounds the plate of a bit
 * that is on.
-XMA0  s0     c0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to ground
+XMA0  s0     c0     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to ground
 XMB0  s0     c0     x      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to x while the bit is off
 XC0A   x      s0     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-XMA1  s1     c1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to ground
+XMA1  s1     c1     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to ground
 XMB1  s1     c1     x      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to x while the bit is off
 XC1A   x      s1     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 XC1B   x      s1     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-XMA2  s2     c2     vss    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ plate to ground
+XMA2  s2     c2     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ plate to ground
 XMB2  s2     c2     x      vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ plate to x while the bit is off
 XC2A   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 XC2B   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
@@ -54,10 +54,7 @@ XC2D   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 * the cut, because its pfets are wide and its nfet is long. sae is held
 * low while rde is low, so a code change that dips x never fires the
 * sense amps, and the sense amps reset as soon as the read ends.
-XMP2A  n1     x      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP2B  n1     x      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP2C  n1     x      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP2D  n1     x      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMP2   n1     x      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ lvt lifts the trip toward the cut
 XMN2   n1     x      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP3A  sae_b  n1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ four fingers
 XMP3B  sae_b  n1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -65,19 +62,11 @@ XMP3C  sae_b  n1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 
 XMP3D  sae_b  n1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP4A  sae_b  rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ two fingers end sae when the read ends
 XMP4B  sae_b  rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMN3   sae_b  n1     m1     vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ n1 rises last, at the output
-XMN4   m1     rde    vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
-XMSA   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ 190 fF of sae
-XMSB   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSC   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSD   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSE   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSF   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSG   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSH   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSI   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSJ   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSK   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSL   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMN5   sae    sae_b  vss    vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XMN3   sae_b  n1     m1     vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ n1 rises last, at the output
+XMN4   m1     rde    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XMSA   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ 190 fF of sae
+XMSB   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMSC   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMSD   sae    sae_b  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMN5   sae    sae_b  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 .ends delay_chain

@@ -133,8 +133,9 @@ def core():
     latched += [(f"a{i}", f"a{i}", f"cal_a{i}") for i in range(4)]
     latched += [(f"d{i}", f"din{i}", f"cal_din{i}") for i in range(COLUMNS)]
     for name, user, cal in latched:
-        enable = "dle" if name.startswith("d") else "le"
-        lines.append(f"xlatch_{name} {user} {cal} cal_sel {enable} le_b {name}_l {name}_lb vdd_latch vss input_latch")
+        data = name.startswith("d")
+        enable, cell = ("dle", "data_latch") if data else ("le", "input_latch")
+        lines.append(f"xlatch_{name} {user} {cal} cal_sel {enable} le_b {name}_l {name}_lb vdd_latch vss {cell}")
 
     lines.append("* timing")
     lines.append("xread clk ce_l we_l rde vdd_read vss read_timing")

@@ -4,7 +4,7 @@
 .subckt sense_amp rbl rblb sae s_b r_b vdd vss
 
 * tail
-XMN1  tail  sae   vss   vss  sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ larger tail trades offset for speed at ss 0 C
+XMN1  tail  sae   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=4.00 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ larger tail trades offset for speed at ss 0 C
 
 * input pair
 * L 0.5 keeps the pair's Vt mismatch near 3.3 mV a device, where the
@@ -17,8 +17,8 @@ XMN3  xr    rblb  tail  vss  sky130_fd_pr__nfet_01v8 w=3.00 l=0.50 ad=0.870 as=0
 * At 0.8 V the latch nfets turn on only after the pair has left
 * saturation, so their Vt mismatch reaches the input divided by about
 * 1.5 only. L 0.3 is the compromise with regeneration speed.
-XMN4  s_b   r_b   xs    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.30 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ latch nfet
-XMN5  r_b   s_b   xr    vss  sky130_fd_pr__nfet_01v8 w=2.00 l=0.30 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ latch nfet
+XMN4  s_b   r_b   xs    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.30 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ latch nfet
+XMN5  r_b   s_b   xr    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.30 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ latch nfet
 XMP1  s_b   r_b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores the losing output
 XMP2  r_b   s_b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ restores the losing output
 
