@@ -1,10 +1,15 @@
 # ----------------------------------------------------------------------------
 # Makefile                     build, benches and sign-off of sunretainsram
 # ----------------------------------------------------------------------------
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds the sky130A kit)
+endif
+
 CONFIG   := signoff/sunretainsram.toml
 CONFIGS  := $(CONFIG) signoff/sram8t_cell.toml
 CORNER   ?= tt_27C_0v80
 BENCH    ?= pattern
+SAMPLES  ?= 0
 PYTHON   ?= python3
 # A whole-macro run takes up to 5.8 GB and a pattern run 2.1 GB, so at most
 # five runs go at once to stay inside 24 GB.
@@ -18,7 +23,11 @@ WRAPPER  := benches/cosim/pattern_wrap.sv
 
 .PHONY: all build layout loads plots sim test pytest signoff generate crossings flow clean
 
-all: sim
+# The first job: build everything, then read the far row at every delay
+# code at the typical corner (read_path, about 3 minutes), printing each row
+# as met or missed.
+all: build
+	signoff sim $(CONFIG) read_path --corner tt_27C_0v80 --samples 0 -j 1 --out build/signoff/first
 
 # ----------------------------------------------------------------------------
 # Build
@@ -77,7 +86,7 @@ build/loads/sram8t_load.sp: build/extracted/sram8t_tile.spice cells/gen_loads.py
 # ----------------------------------------------------------------------------
 # one bench at one corner while designing: make sim BENCH=pattern CORNER=ss_0C_0v80
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
 # controller through the stock OpenROAD flow
 flow:

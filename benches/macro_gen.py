@@ -26,7 +26,7 @@ with every storage node held did not converge in 15 minutes at ff 70 C.
 import sys
 from pathlib import Path
 
-from stimulus import EDGE, RULE, banner, clock_points, end_sample, pwl
+from stimulus import EDGE, RULE, SETUP, banner, clock_points, end_sample, pwl
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "cells"))
@@ -198,7 +198,6 @@ def standby():
 # Supply
 # ----------------------------------------------------------------------------
 USER_PERIOD = 200e-9
-SETUP = 25e-9
 READ_CYCLES = 32
 
 # Time step of the supply run. With the default trtol of 7 (this deck has no

@@ -7,7 +7,7 @@
 Run from the repository root: python3 benches/pattern_gen.py. The output is
 committed beside this script and carries a generated banner.
 
-Calibration runs at 1.25 MHz. rst_n is held low across two clk edges, because
+Calibration runs at the 5 MHz user clock. rst_n is held low across two clk edges, because
 the controller's flops are reset asynchronously and its reset must meet a
 clock edge in a zero-delay simulation too. The controller raises ready on the
 111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
@@ -19,15 +19,14 @@ each edge.
 from dataclasses import dataclass
 from pathlib import Path
 
-from stimulus import EDGE, banner, clock_points, end_sample, pwl
+from stimulus import DATA_SETUP, EDGE, SETUP, banner, clock_points, end_sample, pwl
 
 WORDS = 16
 FAR_ROW = 15
 FAR_COLUMN = 15
 
-CAL_PERIOD = 800e-9        # dout is registered at clk falling; code 7 needs 400 ns of clk high at ss 0 C
+CAL_PERIOD = 200e-9        # dout is registered at clk falling; code 7 decides within the 100 ns clk high
 USER_PERIOD = 200e-9
-SETUP = 40e-9             # the address pin reaches the latch output in 29 ns at sf 0 C
 FIRST_EDGE = 0.5e-6
 RESET_EDGES = 2           # rst_n is low across two clk edges, as the datasheet asks
 RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * CAL_PERIOD
@@ -107,19 +106,19 @@ def dout_seen(word, stored, full):
 # Time line
 # ----------------------------------------------------------------------------
 def edge_times(user_count):
-    """Rising clk edges: calibration at 1.25 MHz, then the user cycles at 5 MHz."""
+    """Rising clk edges: calibration, then the user cycles, both at 5 MHz."""
     cal = [FIRST_EDGE + k * CAL_PERIOD for k in range(CAL_EDGES)]
     start = cal[-1] + CAL_PERIOD
     user = [start + k * USER_PERIOD for k in range(user_count)]
     return cal, user
 
 
-def level_points(values, times):
+def level_points(values, times, setup=SETUP):
     """A pin that takes values[i] one setup time before edge i."""
     points, last = [(0.0, 0.0)], 0
     for value, t in zip(values, times):
         if value != last:
-            change = t - SETUP
+            change = t - setup
             points += [(change, float(last)), (change + EDGE, float(value))]
             last = value
     return points
@@ -223,11 +222,12 @@ def stimulus(full):
     lines.append(pwl("clk_in", "clk_in", clock))
     lines.append(pwl("rst_in", "rst_in", [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, 1.0)]))
     lines.append(pwl("ce_in", "ce_in", level_points([c.ce for c in commands], user)))
-    lines.append(pwl("we_in", "we_in", level_points([c.we for c in commands], user)))
+    lines.append(pwl("we_in", "we_in", level_points([c.we for c in commands], user, DATA_SETUP)))
     for bit in range(4):
         lines.append(pwl(f"a{bit}_in", f"a{bit}_in", level_points([c.addr >> bit & 1 for c in commands], user)))
     for bit in range(WORDS):
-        lines.append(pwl(f"din{bit}_in", f"din{bit}_in", level_points([c.din >> bit & 1 for c in commands], user)))
+        lines.append(pwl(f"din{bit}_in", f"din{bit}_in",
+                         level_points([c.din >> bit & 1 for c in commands], user, DATA_SETUP)))
 
     lines.append("* measures")
     found, reads = measures(commands, user, full)

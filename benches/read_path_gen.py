@@ -4,9 +4,8 @@
 # ----------------------------------------------------------------------------
 """Write benches/read_path.sp: the macro core without its controller, the far
 row read at each delay code after a read of its neighbour. The codes that
-calibration gives run at 5 MHz with dout read before the next edge, the
-longer codes at the 1.25 MHz calibration clock with dout read at clk
-falling, where the controller registers it.
+calibration gives run at 5 MHz, as calibration itself does, with dout read
+at clk falling, where the controller registers it.
 
 Run from the repository root: python3 benches/read_path_gen.py. The output is
 committed beside this script and carries a generated banner.
@@ -22,13 +21,11 @@ NEIGHBOUR = 14
 FAR_COLUMN = 15
 CODES = range(8)
 
-USER_PERIOD = 200e-9   # 5 MHz, for the codes that calibration gives
-CAL_PERIOD = 800e-9    # 1.25 MHz, the calibration clock, for the longer codes
-USER_CODES = range(3)
+PERIOD = 200e-9        # 5 MHz, the user and calibration clock
 SETUP = 50e-9          # long enough at every corner, so the read path is judged alone
+LOAD_COLUMN = 0        # a column of load cells, read on the neighbour row
 EDGE = 0.5e-9
 FIRST_EDGE = 300e-9
-SAMPLE_BEFORE = 10e-9  # a user read's dout is sampled this long before the next edge
 CAPTURE_BEFORE = 2e-9  # the controller registers dout at clk falling
 
 
@@ -45,13 +42,11 @@ def ns(t):
 
 
 def period(code):
-    return USER_PERIOD if code in USER_CODES else CAL_PERIOD
+    return PERIOD
 
 
 def sample_time(code, t):
-    if code in USER_CODES:
-        return t + USER_PERIOD - SAMPLE_BEFORE
-    return t + CAL_PERIOD / 2 - CAPTURE_BEFORE
+    return t + PERIOD / 2 - CAPTURE_BEFORE
 
 
 def cycles():
@@ -59,7 +54,9 @@ def cycles():
     out = []
     for code in CODES:
         out += [(NEIGHBOUR, code), (FAR_ROW, code)]
-    return out
+    # one more read, so that both sense amp outputs of the last far-row
+    # read have a falling edge to measure
+    return out + [(NEIGHBOUR, CODES[-1])]
 
 
 def edges_of(sequence):
@@ -168,7 +165,19 @@ def measures(sequence, edges):
             lines.append(f".meas tran {name} find v(dout{bit}) at={ns(sample)}")
             want = "<" if expected >> bit & 1 == 0 else ">"
             errors.append(f"({name} {'>' if want == '<' else '<'} vdd/2)")
+        if row != FAR_ROW and index == len(sequence) - 1:
+            continue
         if row != FAR_ROW:
+            # a load column beside the transistor column, on the same word line
+            tag = f"n{code}"
+            td = ns(t - 1e-9)
+            for kind, column in (("cell", FAR_COLUMN), ("load", LOAD_COLUMN)):
+                sign = 1 if checkerboard_bit(row, column) else -1
+                for line in ("rbl", "rblb"):
+                    lines.append(f".meas tran {line}_{tag}_{column} find v(xcore.{line}{column}) "
+                                 f"when v(xcore.sae)={{vdd/2}} rise=1 td={td}")
+                lines.append(f".meas tran split_{kind}_mv_k{code} "
+                             f"param='1000*{sign}*(rbl_{tag}_{column} - rblb_{tag}_{column})'")
             continue
         tag = f"k{code}"
         td = ns(t - 1e-9)
@@ -180,7 +189,7 @@ def measures(sequence, edges):
         lines.append(f".meas tran tdec_{tag} when v(xcore.s_b{FAR_COLUMN})={{vdd/2}} fall=1 td={td}")
         lines.append(f".meas tran tdecr_{tag} when v(xcore.r_b{FAR_COLUMN})={{vdd/2}} fall=1 td={td}")
         lines.append(f".meas tran trdeoff_{tag} when v(xcore.rde)={{vdd/2}} fall=1 td={td}")
-        splits, floors = [], []
+        splits, floors, held = [], [], []
         for column in range(COLUMNS):
             sign = 1 if checkerboard_bit(row, column) else -1
             for line in ("rbl", "rblb"):
@@ -191,11 +200,21 @@ def measures(sequence, edges):
                 floors.append(f"min_{line}_{tag}_{column}")
             lines.append(f".meas tran s_{tag}_{column} param='{sign}*(rbl_{tag}_{column} - rblb_{tag}_{column})'")
             splits.append(f"s_{tag}_{column}")
+            # split held after the cut, just before the read ends at clk falling
+            for line in ("rbl", "rblb"):
+                lines.append(f".meas tran held_{line}_{tag}_{column} find v(xcore.{line}{column}) "
+                             f"at={ns(t + high - CAPTURE_BEFORE)}")
+            lines.append(f".meas tran h_{tag}_{column} "
+                         f"param='{sign}*(held_rbl_{tag}_{column} - held_rblb_{tag}_{column})'")
+            held.append(f"h_{tag}_{column}")
         lines += chain(f"split_min_{tag}", splits, "min")
         lines += chain(f"split_max_{tag}", splits, "max")
         lines += chain(f"floor_{tag}", floors, "min")
         lines.append(f".meas tran idle_{tag} min v(xcore.rwl{NEIGHBOUR - 1}) from={ns(t)} to={ns(t + high)}")
+        lines += chain(f"held_min_{tag}", held, "min")
         lines.append(f".meas tran split_mv_{tag} param='1000*split_min_{tag}'")
+        lines.append(f".meas tran held_mv_{tag} param='1000*held_min_{tag}'")
+        lines.append(f".meas tran decide_ns_{tag} param='1e9*(min(tdec_{tag}, tdecr_{tag}) - tclk_{tag})'")
         lines.append(f".meas tran split_max_mv_{tag} param='1000*split_max_{tag}'")
         lines.append(f".meas tran floor_v_{tag} param='floor_{tag}'")
         lines.append(f".meas tran idle_rwl_v_{tag} param='idle_{tag}'")
@@ -205,7 +224,7 @@ def measures(sequence, edges):
             change = t - SETUP
             lines.append(f".meas tran ta when v(a0)={{vdd/2}} cross=1 td={ns(change - 2e-9)}")
             lines.append(f".meas tran tlatch when v(xcore.a0_l)={{vdd/2}} rise=1 td={ns(change - 2e-9)}")
-            before = change - USER_PERIOD
+            before = change - PERIOD
             lines.append(f".meas tran ta_fall when v(a0)={{vdd/2}} cross=1 td={ns(before - 2e-9)}")
             lines.append(f".meas tran tlatch_fall when v(xcore.a0_lb)={{vdd/2}} rise=1 td={ns(before - 2e-9)}")
             for bit in range(COLUMNS):
@@ -219,6 +238,9 @@ def measures(sequence, edges):
             lines.append(".meas tran stage_sense_ns param='1e9*(tdecide - tsae_k1)'")
             lines.append(".meas tran stage_dout_ns param='1e9*(tqlast - tdecide)'")
             lines.append(".meas tran access_ns param='1e9*(tqlast - ta)'")
+    steps = [f"(split_mv_k{code + 1} - split_mv_k{code})" for code in list(CODES)[:-1]]
+    lines += chain("step_least", steps, "min")
+    lines.append(".meas tran step_mv param='step_least'")
     lines += chain("errors_sum", errors, "+")
     lines.append(".meas tran read_errors param='errors_sum'")
     return lines

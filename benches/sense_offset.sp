@@ -3,6 +3,7 @@ sunretainsram sense_offset: StrongARM input offset and resolution time with its 
 * sense_offset.sp              sense amp offset search and resolution
 * ----------------------------------------------------------------------------
 .include pin_driver.inc
+.include sae_load.inc
 
 * rbl minus rblb, set by the search
 .param dv=0
@@ -28,12 +29,22 @@ crbl   rbl      0    25f
 crblb  rblb     0    25f
 
 * ----------------------------------------------------------------------------
+* Sense enable
+* ----------------------------------------------------------------------------
+* SAE comes from the delay chain's own driver at code 0, started by rde
+* through the replica row, and carries the sense enable load of the other
+* 15 columns and its wire, as in the macro.
+vrde   rde_in   0 pwl(0 {vdd} 1n {vdd} 1.5n 0)
+xrde   rde_in   rde vbench 0 pin_driver
+xreplica rde rrwl vdd 0 replica_row
+xdelay rrwl rde 0 0 0 x sae vdd 0 delay_chain
+cx     x        0    5f
+csae   sae      0    10f
+xsae_load sae vdd 0 sae_load
+
+* ----------------------------------------------------------------------------
 * Sense amp and output latch
 * ----------------------------------------------------------------------------
-* SAE rises at 5 ns; the source is inverted by the pin driver.
-vsae   sae_in   0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
-xsae   sae_in   sae vbench 0 pin_driver
-csae   sae      0    10f
 xsense rbl rblb sae s_b r_b vdd 0 sense_amp
 xlatch s_b r_b dout vdd 0 dout_latch
 cdout  dout     0    10f
@@ -45,7 +56,7 @@ xload  dout     vbench 0 dout_load
 * Offset search and resolution
 * ----------------------------------------------------------------------------
 * One run is one mismatch sample, kept across alterparam and reset. A
-* decision is read 15 ns after SAE: s_b below r_b reads rbl as the higher
+* decision is read at 30 ns, at least 10 ns after SAE at every corner: s_b below r_b reads rbl as the higher
 * line. A figure that can't be found is printed as 1000, which fails.
 .control
 set noaskquit
@@ -54,31 +65,31 @@ set noaskquit
 * in variables.
 set lo = -0.06
 set hi = 0.06
-set sample = 20e-9
+set sample = 30e-9
 
 * bracket
 alterparam dv = $lo
 reset
-tran 10p 25n
+tran 20p 32n
 meas tran sb find v(s_b) at=$sample
 meas tran rb find v(r_b) at=$sample
 let one = sb lt rb
 set low_one = "$&one"
 alterparam dv = $hi
 reset
-tran 10p 25n
+tran 20p 32n
 meas tran sb find v(s_b) at=$sample
 meas tran rb find v(r_b) at=$sample
 let one = sb lt rb
 set high_one = "$&one"
 
-* binary search, 0.06 mV after 11 steps
-repeat 11
+* binary search, 0.23 mV after 9 steps
+repeat 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam dv = $mid
   reset
-  tran 10p 25n
+  tran 20p 32n
   meas tran sb find v(s_b) at=$sample
   meas tran rb find v(r_b) at=$sample
   if sb < rb
@@ -98,13 +109,13 @@ let half = v(vdd)[0]/2
 set half = "$&half"
 alterparam dv = 0.04
 reset
-tran 10p 25n
+tran 20p 32n
 let t_one = 1
 meas tran t_one trig v(sae) val=$half rise=1 targ v(s_b) val=$half fall=1
 set one = "$&t_one"
 alterparam dv = -0.04
 reset
-tran 10p 25n
+tran 20p 32n
 let t_zero = 1
 meas tran t_zero trig v(sae) val=$half rise=1 targ v(r_b) val=$half fall=1
 

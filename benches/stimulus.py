@@ -3,6 +3,14 @@
 # ----------------------------------------------------------------------------
 EDGE = 0.5e-9
 
+# Setup before clk rising, as the datasheet states it. The address and ce
+# setup is the least at which every read at ss 0 C and sf 0 C is right,
+# plus a margin. we and din reach the data latches through standard-threshold
+# pull-ups, which keep the standby current down, so they have a longer setup
+# of their own.
+SETUP = 17e-9
+DATA_SETUP = 40e-9
+
 # A .meas at the very end of a run lies outside it and fails.
 SAMPLE_BEFORE_END = 10e-9
 

@@ -87,22 +87,22 @@ Xlatch_a0  vdd vss vss le le_b a0_l a0_lb vdd vss input_latch
 Xlatch_a1  vdd vss vss le le_b a1_l a1_lb vdd vss input_latch
 Xlatch_a2  vdd vss vss le le_b a2_l a2_lb vdd vss input_latch
 Xlatch_a3  vdd vss vss le le_b a3_l a3_lb vdd vss input_latch
-Xlatch_d0  din0   vss vss dle le_b d0_l d0_lb vdd vss input_latch
-Xlatch_d1  din1   vss vss dle le_b d1_l d1_lb vdd vss input_latch
-Xlatch_d2  din2   vss vss dle le_b d2_l d2_lb vdd vss input_latch
-Xlatch_d3  din3   vss vss dle le_b d3_l d3_lb vdd vss input_latch
-Xlatch_d4  din4   vss vss dle le_b d4_l d4_lb vdd vss input_latch
-Xlatch_d5  din5   vss vss dle le_b d5_l d5_lb vdd vss input_latch
-Xlatch_d6  din6   vss vss dle le_b d6_l d6_lb vdd vss input_latch
-Xlatch_d7  din7   vss vss dle le_b d7_l d7_lb vdd vss input_latch
-Xlatch_d8  din8   vss vss dle le_b d8_l d8_lb vdd vss input_latch
-Xlatch_d9  din9   vss vss dle le_b d9_l d9_lb vdd vss input_latch
-Xlatch_d10 din10  vss vss dle le_b d10_l d10_lb vdd vss input_latch
-Xlatch_d11 din11  vss vss dle le_b d11_l d11_lb vdd vss input_latch
-Xlatch_d12 din12  vss vss dle le_b d12_l d12_lb vdd vss input_latch
-Xlatch_d13 din13  vss vss dle le_b d13_l d13_lb vdd vss input_latch
-Xlatch_d14 din14  vss vss dle le_b d14_l d14_lb vdd vss input_latch
-Xlatch_d15 din15  vss vss dle le_b d15_l d15_lb vdd vss input_latch
+Xlatch_d0  din0   vss vss dle le_b d0_l d0_lb vdd vss data_latch
+Xlatch_d1  din1   vss vss dle le_b d1_l d1_lb vdd vss data_latch
+Xlatch_d2  din2   vss vss dle le_b d2_l d2_lb vdd vss data_latch
+Xlatch_d3  din3   vss vss dle le_b d3_l d3_lb vdd vss data_latch
+Xlatch_d4  din4   vss vss dle le_b d4_l d4_lb vdd vss data_latch
+Xlatch_d5  din5   vss vss dle le_b d5_l d5_lb vdd vss data_latch
+Xlatch_d6  din6   vss vss dle le_b d6_l d6_lb vdd vss data_latch
+Xlatch_d7  din7   vss vss dle le_b d7_l d7_lb vdd vss data_latch
+Xlatch_d8  din8   vss vss dle le_b d8_l d8_lb vdd vss data_latch
+Xlatch_d9  din9   vss vss dle le_b d9_l d9_lb vdd vss data_latch
+Xlatch_d10 din10  vss vss dle le_b d10_l d10_lb vdd vss data_latch
+Xlatch_d11 din11  vss vss dle le_b d11_l d11_lb vdd vss data_latch
+Xlatch_d12 din12  vss vss dle le_b d12_l d12_lb vdd vss data_latch
+Xlatch_d13 din13  vss vss dle le_b d13_l d13_lb vdd vss data_latch
+Xlatch_d14 din14  vss vss dle le_b d14_l d14_lb vdd vss data_latch
+Xlatch_d15 din15  vss vss dle le_b d15_l d15_lb vdd vss data_latch
 
 * ------------------------------------------------------------------
 * Timing

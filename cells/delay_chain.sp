@@ -30,6 +30,11 @@ XMR5   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 
 XMR6   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMR7   x      vdd    rrwl   vss  sky130_fd_pr__nfet_01v8 w=1.00 l=0.30 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
+* code 0 load
+* A fixed MIM unit of about 19 fF lifts the code 0 split above 24 mV at
+* ss 0 C, where the cut gate and the copies alone give 22 mV.
+XC00   x      vss    sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00
+
 * code load
 * Linear MIM units of 60 fF, about 25 mV of split each. A bit that is off
 * leaves its bottom plate on a pfet to x, so the unit carries no charge

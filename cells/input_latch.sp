@@ -39,14 +39,16 @@ XMN11  r_b    mux_b  m5     vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.
 XMN12  m5     le     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * outputs, cross-coupled NANDs
+* The output nfets are 2 um, because a falling output must reach the row
+* select's lvt nfets well below their threshold within the setup time.
 XMP13A q      s_b    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.75 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ two lvt fingers, 16 fF of row decoder gates and wire
 XMP13B q      s_b    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.75 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP14  q      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN13  q      q_b    m6     vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMN14  m6     s_b    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMN13  q      q_b    m6     vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMN14  m6     s_b    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMP15A q_b    r_b    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.75 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ as XMP13
 XMP15B q_b    r_b    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.75 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP16  q_b    q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN15  q_b    q      m7     vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMN16  m7     r_b    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMN15  q_b    q      m7     vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMN16  m7     r_b    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 .ends input_latch
