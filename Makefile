@@ -15,6 +15,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 
 RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
+TILES    := sram8t_tile sram8t_tile8
 
 .PHONY: all build layout loads plots sim test pytest signoff generate crossings flow clean
 
@@ -25,10 +26,10 @@ all: sim
 # ----------------------------------------------------------------------------
 build: layout build/ctrl/sunretainsram_ctrl.spice build/cosim/pattern_reduced.vvp build/cosim/pattern_full.vvp
 
-layout: build/layout/sram8t_tile.gds
+layout: $(TILES:%=build/layout/%.gds)
 
-# one run writes the cell, the dummy and the tile
-build/layout/sram8t_tile.gds: layout/sram8t_layout.py
+# one run writes the cell, the dummy and both tiles
+$(TILES:%=build/layout/%.gds) &: layout/sram8t_layout.py
 	$(LAYOUT_PYTHON) layout/sram8t_layout.py build/layout
 
 # pictures of the drawn cell and tile, committed in doc/plots
@@ -60,17 +61,17 @@ generate: build/loads/sram8t_load.sp
 	$(PYTHON) layout/tile_netlist.py
 	cp build/loads/sram8t_load.sp cells/sram8t_load.sp
 
-# Line loads of one cell from the extracted tile. The committed
+# Line loads of one cell from the two extracted tiles. The committed
 # cells/sram8t_load.sp must equal the one written here.
 loads: build/loads/sram8t_load.sp
 	diff -u cells/sram8t_load.sp build/loads/sram8t_load.sp
 
-build/extracted/sram8t_tile.spice: build/layout/sram8t_tile.gds cells/sram8t_tile.sp cells/sram8t_cell.sp cells/sram8t_dummy.sp
-	signoff extract signoff/sram8t_cell.toml sram8t_tile
+build/extracted/%.spice: build/layout/%.gds cells/%.sp cells/sram8t_cell.sp cells/sram8t_dummy.sp
+	signoff extract signoff/sram8t_cell.toml $*
 
-build/loads/sram8t_load.sp: build/extracted/sram8t_tile.spice cells/gen_loads.py
+build/loads/sram8t_load.sp: $(TILES:%=build/extracted/%.spice) cells/gen_loads.py
 	mkdir -p build/loads
-	$(PYTHON) cells/gen_loads.py $< $@
+	$(PYTHON) cells/gen_loads.py $(TILES:%=build/extracted/%.spice) $@
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sram8t_layout.py             bitcell, dummy cell and 4x4 tile
+# sram8t_layout.py             bitcell, dummy cell and two tiles
 # ----------------------------------------------------------------------------
-"""Draw sram8t_cell, sram8t_dummy and sram8t_tile on the sky130A layers.
+"""Draw sram8t_cell, sram8t_dummy and the tiles on the sky130A layers.
 
 Run from the repository root with the klayout module on the path:
 python3 layout/sram8t_layout.py [OUTPUT_FOLDER]. One GDS is written per cell.
@@ -347,9 +347,10 @@ def draw_dummy(pen):
 
 
 # ----------------------------------------------------------------------------
-# Tile: 4x4 bitcells in a ring of dummies
+# Tiles: bitcells in a ring of dummies
 # ----------------------------------------------------------------------------
-SIDE = 6
+# bitcells a side inside the ring
+TILES = {"sram8t_tile": 4, "sram8t_tile8": 8}
 
 
 def placement(row, column):
@@ -370,16 +371,17 @@ def point(move, x, y):
     return moved.x, moved.y
 
 
-def draw_tile(layout, cell, bitcell, dummy):
+def draw_tile(layout, cell, bitcell, dummy, inner):
     pen = Pen(layout, cell)
-    for row in range(SIDE):
-        for column in range(SIDE):
-            inner = 0 < row < SIDE - 1 and 0 < column < SIDE - 1
-            child = bitcell if inner else dummy
+    side = inner + 2
+    for row in range(side):
+        for column in range(side):
+            ring = row in (0, side - 1) or column in (0, side - 1)
+            child = dummy if ring else bitcell
             cell.insert(db.DCellInstArray(child.cell_index(), placement(row, column)))
 
     # ports on the lines where they cross the ring
-    for index in range(SIDE - 2):
+    for index in range(inner):
         move = placement(index + 1, 0)
         pen.label(MET1, f"wwl{index}", *point(move, WIDTH / 2, sum(WWL_TRACK) / 2))
         pen.label(MET1, f"rwl{index}", *point(move, WIDTH / 2, sum(RWL_TRACK) / 2))
@@ -420,10 +422,11 @@ def main():
         drawn(layout, name)
         layout.write(str(folder / f"{name}.gds"))
 
-    layout = new_layout()
-    tile = layout.create_cell("sram8t_tile")
-    draw_tile(layout, tile, drawn(layout, "sram8t_cell"), drawn(layout, "sram8t_dummy"))
-    layout.write(str(folder / "sram8t_tile.gds"))
+    for name, inner in TILES.items():
+        layout = new_layout()
+        tile = layout.create_cell(name)
+        draw_tile(layout, tile, drawn(layout, "sram8t_cell"), drawn(layout, "sram8t_dummy"), inner)
+        layout.write(str(folder / f"{name}.gds"))
 
 
 if __name__ == "__main__":
