@@ -16,7 +16,7 @@ LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt
 RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 
-.PHONY: all build layout loads plots sim test pytest signoff generate crossings flow clean
+.PHONY: all build layout loads plots sim test pytest signoff generate crossings sense-step flow clean
 
 all: sim
 
@@ -57,6 +57,7 @@ generate: build/loads/sram8t_load.sp
 	$(PYTHON) benches/pattern_gen.py
 	$(PYTHON) benches/macro_gen.py
 	$(PYTHON) benches/read_path_gen.py
+	$(PYTHON) benches/sense_step_gen.py
 	$(PYTHON) layout/tile_netlist.py
 	cp build/loads/sram8t_load.sp cells/sram8t_load.sp
 
@@ -117,6 +118,34 @@ build/crossings/%/status:
 	/usr/bin/time -o $(@D)/time -f "%U %S %e" \
 	    $(call cross_command,$(word 1,$(subst /, ,$*)),$(word 2,$(subst /, ,$*))) \
 	    > $(@D)/console.log 2>&1; echo $$? > $@
+
+# ----------------------------------------------------------------------------
+# Sense-decision time step
+# ----------------------------------------------------------------------------
+# The 16 calibration reads at one delay code under the pattern bench's solver
+# setting and under a 1 ns step limit, two runs at a time, then their
+# decisions compared: make sense-step SENSE_CODE=4. SENSE_CLOCK=_cal runs
+# them at the 1.25 MHz calibration clock in place of 5 MHz.
+SENSE_CONFIG  := benches/sense_step.toml
+SENSE_CORNER  := sf_0C_0v80
+SENSE_CODE    ?= 4
+SENSE_CLOCK   ?=
+SENSE_RUNS    := pattern reference
+SENSE_OUT      = build/sense_step/code$(SENSE_CODE)$(SENSE_CLOCK)
+sense_command  = signoff sim $(SENSE_CONFIG) sense_step_$(1)$(SENSE_CLOCK) --corner $(SENSE_CORNER) \
+                 --samples 0 -j 1 --at code=$(SENSE_CODE) --out $(SENSE_OUT)/$(1)
+
+sense-step: build
+	rm -rf $(SENSE_OUT)
+	$(MAKE) -j 2 $(SENSE_RUNS:%=$(SENSE_OUT)/%.done)
+	$(PYTHON) benches/sense_step_compare.py --code $(SENSE_CODE) $(SENSE_OUT)/pattern $(SENSE_OUT)/reference
+
+# signoff empties its --out folder, so the log and time sit beside it
+$(SENSE_OUT)/%.done:
+	mkdir -p $(@D)
+	/usr/bin/time -o $(@D)/$*.time -f "%U %S %e" $(call sense_command,$*) > $(@D)/$*.log 2>&1 \
+	    || { cat $(@D)/$*.log; exit 1; }
+	touch $@
 
 test: pytest loads signoff
 
