@@ -4,16 +4,14 @@
 .subckt delay_chain rrwl rde c0 c1 c2 x sae vdd vss
 
 * timing node precharge
-* Eight fingers restore x from code 7 within the clk low time at sf 0 C,
-* where a pfet gives a sixth of its ss current.
-XMP1A  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1B  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1C  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1D  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1E  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1F  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1G  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMP1H  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* Four lvt fingers of L 0.5 restore x from code 7 within the 100 ns clk
+* low time at sf 0 C, where eight plain fingers left it near 0.6 V. Off in
+* a read, they leak about 0.2 uA into x at fs 70 C, under 1 % of the
+* copies' discharge current.
+XMP1A  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMP1B  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMP1C  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMP1D  x      rde    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * read-device copies
 * x falls through seven copies of the cell's read device into the replica
