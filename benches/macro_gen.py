@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # macro_gen.py                 rig and stimulus of the standby and supply benches
 # ----------------------------------------------------------------------------
-"""Write benches/macro_rig.inc, standby_stimulus.inc and supply_stimulus.inc.
+"""Write benches/macro_rig.inc, standby_stimulus.inc, standby_high_stimulus.inc and
+supply_stimulus.inc.
 
 Run from the repository root: python3 benches/macro_gen.py. The outputs are
 committed beside this script and carry a generated banner.
@@ -195,6 +196,93 @@ def standby():
 
 
 # ----------------------------------------------------------------------------
+# Standby with every pin high
+# ----------------------------------------------------------------------------
+HIGH_CODE = 7
+CLEARED_ROW = 15
+ACCESS_SETUP = 100e-9
+
+# Time step of the accesses that clear dout, as in the supply run.
+ACCESS_TRTOL = 1
+ACCESS_MAX_STEP = 10e-9
+
+
+def word(row):
+    return sum(1 << column for column in range(COLUMNS) if checkerboard_bit(row, column))
+
+
+def held_levels(changes, values):
+    """A pin that takes each value at its change time and holds it."""
+    points, last = [(0.0, 0.0)], 0.0
+    for t, value in zip(changes, values):
+        if value is not None and float(value) != last:
+            points += [(t, last), (t + EDGE, float(value))]
+            last = float(value)
+    return points
+
+
+def standby_high():
+    """Bypass at code 7; 0x0000 is written into a row and read, so that dout
+    holds 0x0000, and the row's word is written back. Then every pin but clk
+    is high while clk stays low."""
+    lines = banner("standby_high_stimulus.inc", "bypass at code 7, dout 0x0000, pins high", SCRIPT)
+    points, bypass_end = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
+    accesses = [(1, 0x0000), (0, None), (1, word(CLEARED_ROW))]
+    edges = [bypass_end + CAL_PERIOD + k * CAL_PERIOD for k in range(len(accesses))]
+    stopped = edges[-1] + CAL_PERIOD
+    lines.append(pwl("clk_in", "clk_in", clock_points(edges, CAL_PERIOD, points)))
+    lines += static_pins(HIGH_CODE)
+
+    # the accesses, then every pin high once clk has stopped
+    changes = [edge - ACCESS_SETUP for edge in edges] + [stopped]
+    ones = [1] * (len(accesses) + 1)
+    lines.append(pwl("ce_in", "ce_in", held_levels(changes, ones)))
+    lines.append(pwl("we_in", "we_in", held_levels(changes, [write for write, _ in accesses] + [1])))
+    for bit in range(4):
+        rows = [CLEARED_ROW >> bit & 1] * len(accesses) + [1]
+        lines.append(pwl(f"a{bit}_in", f"a{bit}_in", held_levels(changes, rows)))
+    for bit in range(COLUMNS):
+        data = [None if value is None else value >> bit & 1 for _, value in accesses] + [1]
+        lines.append(pwl(f"din{bit}_in", f"din{bit}_in", held_levels(changes, data)))
+
+    settle = stopped + 5e-6
+    end = settle + 5e-6
+    sample = end_sample(end)
+    lines += initial_states()
+    lines.append("* measures")
+    lines += group_currents(settle, end)
+    lines.append(f".meas tran ready_v find v(ready) at={sample * 1e9:.3f}n")
+    lines += rail_check(sample)
+    lines += state_check(sample)
+    lines.append(standby_high_figure())
+    lines.append(f".option trtol={ACCESS_TRTOL}")
+    lines.append(f".tran 10n {end * 1e9:.3f}n 0 {ACCESS_MAX_STEP * 1e9:g}n uic")
+    return "\n".join(lines) + "\n"
+
+
+def standby_high_figure():
+    """Total standby current in uA, or 1e6 after a lost cell, without ready,
+    or with a dout or code other than the state's."""
+    return (".meas tran leakage_ua param='(rail_misses == 0 && ready_v > vdd/2 && "
+            "dout_misses == 0 && code_misses == 0) ? -1e6*supply_a : 1e6'")
+
+
+def state_check(at):
+    """dout bits that are not 0, and code bits off HIGH_CODE, at time at."""
+    lines = ["* dout and code"]
+    dout, code = [], []
+    for bit in range(COLUMNS):
+        lines.append(f".meas tran dout{bit}_v find v(dout{bit}) at={at * 1e9:.3f}n")
+        dout.append(f"(dout{bit}_v > vdd/2)")
+    for bit in range(3):
+        lines.append(f".meas tran code{bit}_v find v(code{bit}) at={at * 1e9:.3f}n")
+        code.append(f"(code{bit}_v < vdd/2)" if HIGH_CODE >> bit & 1 else f"(code{bit}_v > vdd/2)")
+    lines.append(".meas tran dout_misses param='" + " + ".join(dout) + "'")
+    lines.append(".meas tran code_misses param='" + " + ".join(code) + "'")
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
 USER_PERIOD = 200e-9
@@ -264,6 +352,7 @@ def supply():
 def main():
     (HERE / "macro_rig.inc").write_text(rig())
     (HERE / "standby_stimulus.inc").write_text(standby())
+    (HERE / "standby_high_stimulus.inc").write_text(standby_high())
     (HERE / "supply_stimulus.inc").write_text(supply())
 
 
