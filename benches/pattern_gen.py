@@ -39,7 +39,6 @@ MAX_STEP = 100e-9
 # Relative tolerance of the pattern run, tighter than the sign-off's 3e-3.
 # At 3e-3 and trtol 3 the solver crossed SAE rising in one 8.5 ns step, and
 # sense amps with an 80 mV split latched the wrong way (38 wrong bits at tt).
-# The full array keeps 3e-3, because at 1e-3 it would run past 30 minutes.
 RELTOL = 1e-3
 
 HERE = Path(__file__).resolve().parent
@@ -236,8 +235,7 @@ def stimulus(full):
     lines += footer(end, reads)
 
     lines.append("* run")
-    if not full:
-        lines.append(f".option reltol={RELTOL:g}")
+    lines.append(f".option reltol={RELTOL:g}")
     lines.append(f".tran {TIME_STEP * 1e9:g}n {end * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n")
     return name, "\n".join(lines) + "\n"
 

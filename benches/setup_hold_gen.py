@@ -20,7 +20,7 @@ are committed beside this script and carry a generated banner.
 from pathlib import Path
 
 from read_path_gen import chain
-from stimulus import EDGE, RULE, banner, pwl
+from stimulus import EDGE, RULE, SETUP, banner, pwl
 
 HERE = Path(__file__).resolve().parent
 SCRIPT = "benches/setup_hold_gen.py"
@@ -50,7 +50,7 @@ ADDRESS_HOLDS_NS = [16, 12, 8, 4]
 DATA_HOLDS_NS = [28, 22, 16]
 
 # the times whose accesses the rows judge, with every longer one
-DATASHEET = {"setup": 16, "address": 16, "data": 28}
+DATASHEET = {"setup": round(SETUP * 1e9), "address": 16, "data": 28}
 
 # the pin time of those accesses, printed under these names
 DATASHEET_FIGURE = {"setup": "setup_ns", "address": "address_hold_ns", "data": "data_hold_ns"}

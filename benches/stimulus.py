@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 EDGE = 0.5e-9
 
-# Setup before clk rising, as the datasheet states it. The address and ce
-# setup is the least at which every read at ss 0 C and sf 0 C is right,
-# plus a margin. we and din reach the data latches through standard-threshold
+# Setup before clk rising, as the datasheet states it, at the sources. The
+# address and ce setup is the least at which every read at ss 0 C and
+# sf 0 C is right, plus a margin. The clk pin crosses vdd/2 up to 3 ns
+# after an address pin under the same source edge, so the pins see up to
+# 3 ns more. we and din reach the data latches through standard-threshold
 # pull-ups, which keep the standby current down, so they have a longer setup
 # of their own.
-SETUP = 17e-9
+SETUP = 16e-9
 DATA_SETUP = 40e-9
 
 # A .meas at the very end of a run lies outside it and fails.

@@ -41,6 +41,10 @@ XMP7C  le      le_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2
 XMP7D  le      le_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP7E  le      le_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN7   le      le_b    vss     vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* clk closes the latches directly, ahead of the pfet edge on le_b, so the
+* address and din hold times stay short at sf 0 C. The le pull-ups give way
+* until le_b has risen.
+XMN7C  le      clk     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * data latch enable, dle_b low while le is high and we or cal_sel is high
 * The 16 data latches open only for a write, so a read moves neither their
@@ -70,4 +74,5 @@ XMP11G dle     dle_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.2
 XMP11H dle     dle_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP11I dle     dle_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN11  dle     dle_b   vss     vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMN11C dle     clk     vss     vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ as XMN7C
 .ends latch_enable
