@@ -68,6 +68,7 @@ generate: build/loads/sram8t_load.sp
 	$(PYTHON) benches/macro_gen.py
 	$(PYTHON) benches/read_path_gen.py
 	$(PYTHON) benches/sense_step_gen.py
+	$(PYTHON) benches/setup_hold_gen.py
 	$(PYTHON) layout/tile_netlist.py
 	cp build/loads/sram8t_load.sp cells/sram8t_load.sp
 

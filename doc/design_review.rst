@@ -290,3 +290,130 @@ extracted bitcell.
      - wde falls only after a replica of the row's wordline stage has
        fallen.
      - write_path wde_after_wwl_ns at every corner; pattern at fs 70 C
+
+5. Review of the corners-and-cell work
+======================================
+
+The landed macro was measured in separate clones at the corners, and the
+controller, its benches and the flow were tried with planted slips. The
+table gives each finding with the state of its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Standard-threshold gates take about 9 ns an edge at ss 0 C, so the
+       read took 115.2 ns with the least setup and 139.2 ns in the pattern
+       bench.
+     - blocks read_access
+     - Periphery nfets as nfet_01v8_lvt; the rde, n1, sense enable and
+       timing-node precharge pull-ups as pfet_01v8_lvt at L 0.5; the input
+       latch pull-ups at L 0.75.
+     - read_access in the pattern bench at ss 0 C; the stage figures of
+       read_path at every corner; standby at ff and fs 70 C
+   * - H2
+     - The pattern bench stepped across the sense decision at sf 0 C, and
+       sense amps latched against an 81 mV split of the right sign.
+     - blocks pattern_errors, bitline_split
+     - The pattern and full-array decks run at reltol 1e-3 with trtol 3,
+       which gave the same 272 decisions as a 1 ns step limit in the
+       16-read deck at 5 MHz; sign-off's reltol 3e-3 did not.
+     - make sense-step and its record; pattern at every corner
+   * - H3
+     - The sense amp was judged with an SAE edge that the macro does not
+       give it.
+     - weakens sense_resolve
+     - sense_offset takes SAE from the delay chain's own driver at code 0,
+       with the sense enable load of the other 15 columns.
+     - sense_offset and sense_resolve at every corner, 30 samples
+   * - H4
+     - The cell load averaged the lines over the dummy ring, 4 to 14 % short.
+     - weakens every array bench
+     - The load is the per-pitch difference of a 4x4 and an 8x8 tile; the
+       access devices are nfets that follow the corner.
+     - tests of the load generator with synthetic tiles; make loads
+   * - H5
+     - The load columns split more than a transistor column at sf 0 C.
+     - weakens split figures
+     - read_path prints a load column's split beside the transistor
+       column's. A load whose read gates are held like a cell's was tried
+       and is not in the macro yet (failure note on the load read gates).
+     - read_path split_cell_mv and split_load_mv at every corner
+   * - H6
+     - The cross-coupling contacts are not point-symmetric.
+     - weakens cell matching
+     - Not made yet (pending list).
+     - none yet
+   * - H7
+     - Nothing checks the clock-gate latch.
+     - blocks a correct controller in silicon
+     - Not made yet (pending list).
+     - none yet
+   * - H8
+     - The logic checks miss whole classes of slips.
+     - weakens the logic checks
+     - Not made yet (pending list).
+     - none yet
+   * - H9
+     - The main job and the test set-up failed a new user.
+     - blocks a new user
+     - make runs read_path at tt in a few minutes; make sim passes the job
+       count and samples; the Makefile names PDK_ROOT when it is missing;
+       .ci/run installs pytest, numpy and time from Debian.
+     - CI on a clean clone
+
+6. Review of revision 4
+=======================
+
+The plan's revision 4 was worked by hand from its device tables. The table
+gives each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - lvt precharge and equaliser of L 0.35 drain the held split at
+       fs 70 C.
+     - blocks bitline_split
+     - The bitline precharge and equaliser stay pfet_01v8. The timing-node
+       precharge is lvt at L 0.5, whose leakage into x at fs 70 C is under
+       1 % of the copies' current.
+     - read_path held_mv and split at fs 70 C; pattern at fs 70 C
+   * - J2
+     - More read-device copies buy time with split.
+     - blocks bitline_split
+     - Seven copies kept; a fixed 19 fF unit lifts code 0; the sense enable
+       trip is an lvt pull-up against a long standard nfet.
+     - read_path split_code0 (at least 24 mV) and step (at least 20 mV) at
+       every corner
+   * - J3
+     - Standby depends on the pin state and the clock level.
+     - blocks standby_leakage outside the bench's state
+     - Pin-following pull-ups are pfet_01v8 or lvt at L 0.75, counted at
+       their worst state; clk is parked low.
+     - standby_high at ff and fs 70 C
+   * - J4
+     - Standby at fs 70 C exceeds the limit.
+     - weakens
+     - Measured at 1.74 uA (pins low) and 2.08 uA (pins high); the lvt
+       pfets leak three times their ff figure there (failure note on
+       standby at fs 70 C). Not met yet (pending list).
+     - standby_leakage_fs and standby_pins_high at fs 70 C
+   * - J5
+     - Faster data paths make the input hold time positive at sf 0 C.
+     - weakens
+     - le and dle are pulled low by clk through nfet_01v8_lvt, ahead of
+       their pfet edges.
+     - hold at sf 0 C and ff 70 C

@@ -18,7 +18,10 @@ controller, and the runs that compare solver settings on it. Every figure
 comes from ngspice on the extracted bitcell (the sign-off configuration
 gives sram8t_cell its layout, built by ``make build``), the extracted cell
 load in the other 225 places of the reduced array, and the schematic
-periphery.
+periphery. The runs below were made on the standard-threshold periphery,
+before the read path moved to the kit's low-threshold devices and
+calibration to 5 MHz. They have not been repeated on the present netlists
+at its lowest passing code.
 
 1. Testbench
 ============

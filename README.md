@@ -204,9 +204,10 @@ timing at 0.8 V is still open (pending list).
 
 ## 3. Layout
 
-The bitcell (`sram8t_cell`), a dummy cell (`sram8t_dummy`) and a 4x4 tile of bitcells inside a
-ring of 20 dummies (`sram8t_tile`) are drawn by `layout/sram8t_layout.py` under the kit's logic
-rules, and `make layout` writes their GDS to `build/layout/`. Odd columns are mirrored in x and
+The bitcell (`sram8t_cell`), a dummy cell (`sram8t_dummy`) and two tiles of bitcells inside a
+ring of dummies, 4x4 (`sram8t_tile`, 20 dummies) and 8x8 (`sram8t_tile8`, 36 dummies), are drawn
+by `layout/sram8t_layout.py` under the kit's logic rules, and `make layout` writes their GDS to
+`build/layout/`. Odd columns are mirrored in x and
 odd rows in y, so that two rows share the n-well, n-tap and vdd rail at one edge, or the p-tap
 and vss rail at the other, and every line runs through by abutment. Each cell holds its own
 n-tap and p-tap, so the cell and the tile are blocks with their wells tied inside.
@@ -238,30 +239,37 @@ signoff/sram8t_cell.toml`, which also holds cell_hold_snm on the extracted cell.
 |------|--------|
 | cell pitch | 4.52 x 4.845 um (21.9 um2) |
 | cell extent, with the implant and well overhang at the shared edges | 23.28 um2 |
-| tile extent | 795.2 um2 |
-| DRC, KLayout deck and Magic | no violation in the cell, the dummy and the tile |
-| LVS | cell and dummy 14 devices and 8 ports, tile 504 devices and 26 ports |
+| tile extent | 795.2 um2 (4x4), 2201.2 um2 (8x8) |
+| DRC, KLayout deck and Magic | no violation in the cell, the dummy and both tiles |
+| LVS | cell and dummy 14 devices and 8 ports, 4x4 tile 504 devices and 26 ports, 8x8 tile 1400 devices and 50 ports |
 | cell_hold_snm, nominal, extracted cell | 289.8 mV at sf_0C_0v80 (worst), 354.0 mV at tt_27C_0v80 |
 
-The line loads of one cell come from the extracted tile (`signoff extract
-signoff/sram8t_cell.toml sram8t_tile`), read at an inner cell by `cells/gen_loads.py`, which
-writes `cells/sram8t_load.sp`; `make loads` checks that the committed file is current. Each line
-crosses six cell pitches of the tile, so its total is divided by six. The table gives the load
-of each line for one pitch: the part to ground takes in the supplies, the storage nodes and the
-neighbouring cells' lines, and the rest couples to the cell's own lines.
+The line loads of one cell come from the two extracted tiles (`signoff extract
+signoff/sram8t_cell.toml sram8t_tile sram8t_tile8`). `cells/gen_loads.py` reads each line at the
+inner row or column of index 1 in both tiles and divides the difference by the four pitches that
+the 8x8 tile adds, so the dummy pitches and the line ends cancel. Lines that cross meet once in
+every cell, so their coupling is summed over the crossed lines before the difference is taken.
+The script writes `cells/sram8t_load.sp`, and `make loads` checks that the committed file is
+current. The table gives the load of each line for one pitch (extracted layout). The part to
+ground takes in the supplies, the storage nodes and the neighbouring cells' lines, and the rest
+couples to the cell's own lines.
 
 | Line | Total (fF) | To ground (fF) |
 |------|------------|----------------|
-| wwl | 1.806 | 1.144 |
-| rwl | 1.086 | 0.698 |
-| wbl, wblb | 1.218 | 0.947 |
-| rbl, rblb | 1.193 | 1.030 |
+| wwl | 2.100 | 1.439 |
+| rwl | 1.111 | 0.724 |
+| wbl, wblb | 1.346 | 1.062 |
+| rbl, rblb | 1.243 | 1.073 |
 
-These replace the estimate of 0.5 fF a cell pitch that `cells/gen_levels.py` put on every array
-line before the cell was drawn. The extracted bitcell carries about the same line capacitance
-inside its own netlist (1.27 fF on rbl, 1.31 fF on wbl, 1.13 fF on rwl and 2.37 fF on wwl), so
-the generated arrays and the write_path bench add no estimate to the array lines. The access
-devices' charge in the load is still taken from the schematic cell at tt (`signoff/pending`).
+The extracted bitcell carries about the same line capacitance inside its own netlist, so the
+generated arrays and the write_path bench add no estimate to the array lines. The load holds each
+side's access devices as one nfet of 2.2/0.25, the summed width and junctions of the cell's four
+fingers, with its source on a node of its own, so it carries no DC current while its charge
+follows the corner. In a stand-alone ngspice deck on the kit's combined models (outside the
+repository), its write-bitline charge equals the cell's within 0.2 % at the five corners and its
+wwl charge is within 2.2 % of a cell that keeps its data. Its read gates are tied to vdd or vss,
+which the design failure note on the load read gates shows to be pessimistic for the transistor
+column at sf 0 C.
 
 ![tile](doc/plots/sram8t_tile.png)
 
