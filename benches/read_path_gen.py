@@ -13,6 +13,8 @@ committed beside this script and carries a generated banner.
 
 from pathlib import Path
 
+from stimulus import chain, checkerboard_ic
+
 HERE = Path(__file__).resolve().parent
 COLUMNS = 16
 ROWS = 16
@@ -129,15 +131,7 @@ def circuit():
         lines.append(f"xload{i} dout{i} vbench 0 dout_load")
 
     lines.append("* stored words: the far row and column hold the checkerboard")
-    ic = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            if row == FAR_ROW or column == FAR_COLUMN:
-                bit = checkerboard_bit(row, column)
-                cell = f"xcore.xarray.xcell_{row}_{column}"
-                ic.append(f"v({cell}.q)={{vdd*{int(bit)}}} v({cell}.qb)={{vdd*{int(not bit)}}}")
-    for chunk in range(0, len(ic), 4):
-        lines.append(".ic " + " ".join(ic[chunk:chunk + 4]))
+    lines += checkerboard_ic(ROWS, COLUMNS, FAR_ROW, FAR_COLUMN)
     return lines
 
 
@@ -246,16 +240,6 @@ def measures(sequence, edges):
     return lines
 
 
-def chain(name, terms, how):
-    """ngspice allows few terms a line, so a long min, max or sum is a chain."""
-    lines, last = [], terms[0]
-    for number, term in enumerate(terms[1:]):
-        step = f"{name}_{number}"
-        expression = f"{last} + {term}" if how == "+" else f"{how}({last}, {term})"
-        lines.append(f".meas tran {step} param='{expression}'")
-        last = step
-    lines.append(f".meas tran {name} param='{last}'")
-    return lines
 
 
 def deck():

@@ -16,7 +16,7 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from stimulus import EDGE, RULE, pwl
+from stimulus import EDGE, RULE, chain, checkerboard_ic, pwl
 
 HERE = Path(__file__).resolve().parent
 COLUMNS = 16
@@ -134,14 +134,7 @@ def circuit(code):
     lines += ["", "* dout loads"] + [f"xload{i} dout{i} vbench 0 dout_load" for i in range(COLUMNS)]
 
     lines += ["", "* stored checkerboard in the transistor cells"]
-    ic = []
-    for row in range(WORDS):
-        for column in range(COLUMNS):
-            if row == FAR_ROW or column == FAR_COLUMN:
-                bit = checkerboard(row) >> column & 1
-                cell = f"xcore.xarray.xcell_{row}_{column}"
-                ic.append(f"v({cell}.q)={{vdd*{bit}}} v({cell}.qb)={{vdd*{1 - bit}}}")
-    lines += [".ic " + " ".join(ic[k:k + 4]) for k in range(0, len(ic), 4)]
+    lines += checkerboard_ic(WORDS, COLUMNS, FAR_ROW, FAR_COLUMN)
     return lines
 
 
@@ -166,16 +159,6 @@ def stimulus(sequence, times, setting, period=PERIOD):
     return lines
 
 
-def chain(name, terms, how):
-    """ngspice allows few terms a line, so a long min, max or sum is a chain."""
-    lines, last = [], terms[0]
-    for number, term in enumerate(terms[1:]):
-        step = f"{name}_{number}"
-        expression = f"{last} + {term}" if how == "+" else f"{how}({last}, {term})"
-        lines.append(f".meas tran {step} param='{expression}'")
-        last = step
-    lines.append(f".meas tran {name} param='{last}'")
-    return lines
 
 
 def measures(sequence, times, period=PERIOD):

@@ -19,8 +19,7 @@ are committed beside this script and carry a generated banner.
 
 from pathlib import Path
 
-from read_path_gen import chain
-from stimulus import EDGE, RULE, SETUP, banner, pwl
+from stimulus import EDGE, RULE, SETUP, banner, chain, checkerboard_ic, pwl
 
 HERE = Path(__file__).resolve().parent
 SCRIPT = "benches/setup_hold_gen.py"
@@ -244,15 +243,7 @@ def circuit(with_data):
         lines.append(f"xload{bit} dout{bit} vbench 0 dout_load")
 
     lines.append("* stored words, far row and column from the checkerboard")
-    ic = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            if row == FAR_ROW or column == FAR_COLUMN:
-                bit = checkerboard_bit(row, column)
-                cell = f"xcore.xarray.xcell_{row}_{column}"
-                ic.append(f"v({cell}.q)={{vdd*{int(bit)}}} v({cell}.qb)={{vdd*{int(not bit)}}}")
-    for start in range(0, len(ic), 4):
-        lines.append(".ic " + " ".join(ic[start:start + 4]))
+    lines += checkerboard_ic(ROWS, COLUMNS, FAR_ROW, FAR_COLUMN)
     return lines
 
 

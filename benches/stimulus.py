@@ -49,3 +49,27 @@ def end_sample(end):
     if end <= SAMPLE_BEFORE_END:
         raise ValueError("run too short for an end sample")
     return end - SAMPLE_BEFORE_END
+
+
+def chain(name, terms, how):
+    """ngspice allows few terms a line, so a long min, max or sum is a chain."""
+    lines, last = [], terms[0]
+    for number, term in enumerate(terms[1:]):
+        step = f"{name}_{number}"
+        expression = f"{last} + {term}" if how == "+" else f"{how}({last}, {term})"
+        lines.append(f".meas tran {step} param='{expression}'")
+        last = step
+    lines.append(f".meas tran {name} param='{last}'")
+    return lines
+
+
+def checkerboard_ic(rows, columns, far_row, far_column):
+    """.ic lines that set the far row and column cells to the checkerboard."""
+    ic = []
+    for row in range(rows):
+        for column in range(columns):
+            if row == far_row or column == far_column:
+                bit = (row + column) % 2 == 0
+                cell = f"xcore.xarray.xcell_{row}_{column}"
+                ic.append(f"v({cell}.q)={{vdd*{int(bit)}}} v({cell}.qb)={{vdd*{int(not bit)}}}")
+    return [".ic " + " ".join(ic[start:start + 4]) for start in range(0, len(ic), 4)]
