@@ -3,6 +3,10 @@
 * ------------------------------------------------------------------
 .subckt data_latch user cal sel le le_b q q_b vdd vss
 
+* The data latches keep pfet_01v8 pull-ups, which follow din in standby
+* and leak about a sixth of an lvt pull-up of L 0.75 at fs 70 C. din and we
+* therefore have a setup of their own, longer than the address setup.
+
 * select complement
 XMP1   sel_b  sel    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sel is static in use
 XMN1   sel_b  sel    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -28,7 +32,7 @@ XMP8A  mux_b  mux    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 
 XMP8B  mux_b  mux    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMN8   mux_b  mux    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* latch, NAND set and reset open while le is high
+* latch, NAND set and reset open while dle is high
 * Series pfets barely conduct at ss 0 C, so the latch is built from
 * NAND gates, where every rising edge is one pfet and every series pair
 * is nfets.
@@ -42,7 +46,7 @@ XMN11  r_b    mux_b  m5     vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.
 XMN12  m5     le     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * outputs, cross-coupled NANDs
-XMP13A q      s_b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ three fingers, 16 fF of row decoder gates and wire
+XMP13A q      s_b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ three fingers, the write driver's data input and wire
 XMP13B q      s_b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP13C q      s_b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMP14  q      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

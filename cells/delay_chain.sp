@@ -53,10 +53,11 @@ XC2C   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 XC2D   x      s2     sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
 
 * sense enable
-* The first stage switches near 0.35 V at ss 0 C, where x has long passed
-* the cut, because its pfets are wide and its nfet is long. sae is held
-* low while rde is low, so a code change that dips x never fires the
-* sense amps, and the sense amps reset as soon as the read ends.
+* The first stage is one lvt pull-up against a long standard nfet, which
+* puts its trip close below the cut, so SAE follows the end of the
+* discharge at every corner. sae is held low while rde is low, so a code
+* change that dips x never fires the sense amps, and the sense amps reset
+* as soon as the read ends.
 XMP2   n1     x      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.50 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ lvt lifts the trip toward the cut
 XMN2   n1     x      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP3A  sae_b  n1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ four fingers
