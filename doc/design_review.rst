@@ -323,7 +323,8 @@ table gives each finding with the state of its fix.
      - blocks pattern_errors, bitline_split
      - The pattern and full-array decks run at reltol 1e-3 with trtol 3,
        which gave the same 272 decisions as a 1 ns step limit in the
-       16-read deck at 5 MHz; sign-off's reltol 3e-3 did not.
+       16-read deck at 5 MHz on the standard periphery; sign-off's reltol
+       3e-3 did not. The deck has not been run on the present netlists.
      - make sense-step and its record; pattern at every corner
    * - H3
      - The sense amp was judged with an SAE edge that the macro does not

@@ -32,7 +32,12 @@ datasheet states each hold at a margin over the least that the bench finds.
 At sf_0C_0v80 the address must be held 10.3 ns and din 20.3 ns after the clk
 pin, where every access at ff_70C_0v80 already holds with 4.1 and 16.1 ns,
 the shortest times tried (``signoff sim signoff/sunretainsram.toml hold
---corner NAME``, schematic). The holds shrink to a few ns only once le and
-dle fall through edges at least as fast as the data paths, for example
-nfet_01v8_lvt pull-downs on le and dle gated by clk. That change to the
-latch enable is not made yet.
+--corner NAME``, schematic).
+
+The latch enable then gained an nfet_01v8_lvt of 2 um on le and one on dle,
+each gated by clk, which close the latches at clk rising ahead of the pfet
+edges on le_b and dle_b. In the closing sign-off run the hold bench read and
+wrote right at every hold time tried at sf_0C_0v80, down to 2.2 ns for the
+address and 14.2 ns for din at the pins, against 10.3 and 20.3 ns before.
+The datasheet times of the rows (16 and 28 ns at the sources) are kept, and
+can come down to the new least figures plus a margin.

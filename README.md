@@ -32,29 +32,38 @@ The figure below shows one access through the macro.
 
 ## 2. Results
 
+The macro reads on the kit's low-threshold periphery and calibrates at the 5 MHz user clock. In
+the closing sign-off run every locked row is met except those listed here:
+
+- bitline_split is not met: 35.3 mV at ss_0C_0v80 against 40 mV, from the transistor column
+  in rows of load cells (pending list).
+- model_split is not built, and the model with it.
+
+The stretch row low_supply reads every word at 0.7 V (code 1, least split 23.3 mV). Of the
+project's own rows, standby at fs_70C_0v80 is not met in either pin state, and the least step of
+the split from one delay code to the next is 19.9 mV at sf_0C_0v80 against 20 mV.
+
 The table gives every row of the specification with the figure of the closing sign-off run
-(`bash .ci/run` on a clean clone of 9361905, CPU record section 9) unless the row names another
-run. Rows that are not met, or not built, stand in `signoff/pending` with their reason. In that run
-every bitcell of every bench is the netlist extracted from the drawn cell (layout key on
-sram8t_cell), the array lines carry the extracted capacitance of the cell or of its load and no
-wire estimate, and the periphery is the schematic, so signoff reports the macro's rows as met or
-missed on the schematic. The pattern bench runs at reltol 1e-3 (design failure note on the
-pattern time step).
+(`bash .ci/run` on a clean clone of d9654c4, CPU record). Rows that are not met, or not built,
+stand in `signoff/pending` with their reason. In that run every bitcell is the netlist extracted
+from the drawn cell, the array lines carry the extracted capacitance of the cell or of its load,
+and the periphery is the schematic, so signoff reports the macro's rows as met or missed on the
+schematic.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
 | hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV, extracted cell | fs_70C_0v80, 30 samples | cell_margins | met |
-| pattern_errors | 0 | 0 at tt, ff and fs (code 1); 1 at ss (code 1); 30 at sf (code 7) | all five | pattern | pending |
-| pattern_mismatch | 0 | 0 in both samples (codes 1 and 2) | tt_27C_0v80, 2 samples | pattern | met |
-| bitline_split | >= 40 mV | 44.4 (tt), 43.5 (ss), 48.7 (ff), 83.8 mV (fs); -0.3 mV (sf, code 7) | all five | pattern | pending |
-| read_access | <= 60 ns | 139.2 ns (40 ns setup); attempts in doc/read_access.rst | ss_0C_0v80 | pattern | pending |
-| full_array_errors | 0 | 0, code 4 | tt_27C_0v80 | full_array | met |
-| standby_leakage | <= 1.5 uA | 1.078 uA | ff_70C_0v80 | standby | met |
-| supply_current | <= 8 uA | 7.73 uA (19.0 uA on the first macro) | tt_27C_0v80 | supply | met |
+| pattern_errors | 0 | 0 at every corner (code 1; code 3 at sf_0C_0v80) | all five | pattern | met |
+| pattern_mismatch | 0 | 0 in both samples (code 1; least splits 30.4 and 24.7 mV) | tt_27C_0v80, 2 samples | pattern | met |
+| bitline_split | >= 40 mV | 35.3 (ss), 49.1 (tt), 55.2 (sf, code 3), 69.9 (ff), 73.6 mV (fs) | all five | pattern | not met |
+| read_access | <= 60 ns | 58.8 ns (16.9 ns setup at the pins) | ss_0C_0v80 | pattern | met |
+| full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
+| standby_leakage | <= 1.5 uA | 1.081 uA | ff_70C_0v80 | standby | met |
+| supply_current | <= 8 uA | 7.742 uA | tt_27C_0v80 | supply | met |
 | model_split | <= 15 % | not built | tt_27C_0v80 | model | pending |
-| low_supply (stretch) | 0 | 55 wrong bits (code 1) | tt_27C_0v80, 0.7 V | pattern | printed only |
+| low_supply (stretch) | 0 | 0 wrong bits, code 1 | tt_27C_0v80, 0.7 V | pattern | met, printed only |
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
 | flow_violations | 0 | 0 | flow's own slow and fast corners | flow | met |
@@ -63,12 +72,6 @@ pattern time step).
 | flow_hold_slow | >= 0 ns | 0.881 ns | ss_n40C_1v28 Liberty | flow | met |
 | flow_hold_fast | >= 0 ns | 0.108 ns | ff_n40C_1v95 Liberty | flow | met |
 
-The mismatch samples split 20.5 and 33.5 mV at their least far-row read, below the 40 mV of
-bitline_split, which judges the nominal devices only; the rows on split with mismatch are not
-built (pending list). The full array calibrated to code 4 where the reduced array gives code 1.
-It runs at the sign-off's own tolerances (reltol 3e-3, trtol 3), at which the pattern bench
-rejected passing codes, so its code is not taken as the design's.
-
 The project's own rows are listed below, from the same run.
 
 | Row | Limit | Figure | Corner | Bench | Status |
@@ -76,46 +79,48 @@ The project's own rows are listed below, from the same run.
 | cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
 | column_read_errors | 0 | 0 | all five | column_read | met |
 | column_latch_errors | 0 | 0 | all five | column_read | met |
-| read_split_code1 | 40 to 150 mV | 54.3 (sf) to 95.1 mV | all five | read_path | met |
-| read_floor_code1 | >= 0.5 V | 0.638 (fs) to 0.689 V | all five | read_path | met |
+| read_split_code0 | >= 24 mV | 31.7 (ss) to 54.0 mV | all five | read_path | met |
+| read_split_step | >= 20 mV | 19.9 (sf), 21.7 (ss) to 32.6 mV (fs) | all five | read_path | not met |
+| read_split_code1 | 40 to 150 mV | 53.5 (ss) to 83.2 mV | all five | read_path | met |
+| read_floor_code1 | >= 0.5 V | 0.631 (ff) to 0.685 V | all five | read_path | met |
+| read_decide_code7 | <= 90 ns | 14.3 to 79.3 ns (ss) | all five | read_path | met |
 | idle_rwl | >= 0.7 V | 0.789 V | sf_0C_0v80 | read_path | met |
 | read_path_errors | 0 | 0 | all five | read_path | met |
 | write_pulse_nested | >= 1 | 1 | all five | write_path | met |
 | write_errors | 0 | 0 | all five | write_path | met |
 | write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
-| write_wordline_end | <= 200 ns | 103.6 to 130.9 ns (sf) | all five | write_path | met |
-| sense_offset, sigma | <= 8 mV | 5.64 to 6.60 mV (ff) | all five, 30 samples each | sense_offset | met |
-| sense_resolve, every sample | <= 6 ns | 1.69 to 5.71 ns (ss) | all five, 30 samples each | sense_offset | met |
-
-The read_path bench reads the far row after its neighbour at every delay code, codes 0 to 2 at 5
-MHz and codes 3 to 7 at the 1.25 MHz calibration clock, with dout taken where the controller
-registers it. With the delay chain of seven read-device copies on 60 fF units, the split at SAE
-grows by 15 to 18 mV a code at sf_0C_0v80, by 19 to 28 mV a code at tt_27C_0v80 and ss_0C_0v80, and
-by up to 60 mV a code at fs_70C_0v80, from 28.3 mV at code 0 (tt) to 152 (sf) to 206 mV (tt) at
-code 7. At ss_0C_0v80 the stages of a read at code 1 take 19.2 ns from the address pin to the
-latch, then 8.4 ns clk to rde, 8.0 ns rde to RWL, 56.7 ns RWL to SAE, 12.8 ns to the sense amp's
-decision and 9.9 ns to the last dout. SAE at code 7 comes 214 ns after clk rises there, so
-calibration needs a clk high time of 400 ns at 0.8 V. A 2 ns largest step moved the code 0 split at
-tt from 28.5 to 41.6 mV on the earlier delay chain, so the bench keeps 1 ns.
-
-Before the cuts, on the extracted cell (runs rp_ext_tt and rp_ext_ss), the split at code 1 is 68.7 mV in the load
-columns and 65.9 mV in the far column at tt, where the schematic far column gave 102 mV against
-60.3 mV in the load columns (run rp7_tt). The far column is now loaded as heavily as the others.
-At ss_0C_0v80 the stages of a read at code 1 take 19.2, 8.7, 8.5, 59.9, 14.2 and 11.1 ns in the
-order above, 153.3 ns from the address pin to the last dout.
+| write_wordline_end | <= 200 ns | 102.7 to 121.9 ns (sf) | all five | write_path | met |
+| sense_offset, sigma | <= 8 mV | 5.37 to 5.94 mV (ff) | all five, 30 samples each | sense_offset | met |
+| sense_resolve, every sample | <= 6 ns | 1.64 to 4.95 ns (ss) | all five, 30 samples each | sense_offset | met |
+| setup_errors | 0 | 0 at 16.9 ns (ss) and 18.6 ns (sf) at the pins; least 14.0 and 13.6 ns | ss_0C_0v80, sf_0C_0v80 | setup | met |
+| hold_errors | 0 | 0 at 14.2 ns (sf) and 16.1 ns (ff) address hold, 26.2 and 28.1 ns din hold, at the pins | sf_0C_0v80, ff_70C_0v80 | hold | met |
+| standby_pins_high | <= 1.5 uA | 1.310 uA (ff), 2.077 uA (fs) | ff_70C_0v80, fs_70C_0v80 | standby_high | not met |
+| standby_leakage_fs | <= 1.5 uA | 1.741 uA | fs_70C_0v80 | standby | not met |
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
-others as the extracted cell load. It calibrates to code 1 and reads every word at tt, ff and fs.
-At ss_0C_0v80 one bit of the 38 reads is wrong at code 1, and at sf_0C_0v80 calibration rejects
-codes 0 to 5 and gives code 7, whose sense enable comes after the 100 ns clk high time of the
-5 MHz reads, although read_path reads codes 0 to 2 right at 5 MHz there. Both are open (pending
-list).
+others as the extracted cell load. Calibration and the user reads both run at 5 MHz, with the
+address 16 ns and we and din 40 ns ahead of clk at the sources. It calibrates to code 1 at tt, ss,
+ff and fs and to code 3 at sf_0C_0v80, and reads every word at every corner. The least split of
+each run comes from column 15 in a row of load cells. There the 15 loads, whose read gates are tied
+to a rail, hold the read wordline higher than a row of cells would, and the one transistor cell,
+whose gate dips as its wordline falls, loses more of its current. In a 16-read deck at sf_0C_0v80
+and code 1 that column split 32 to 38 mV in rows of loads and 69 mV in the far row (design failure
+note on the load read gates).
 
-The sense_offset rows come from `--samples 30 -j 1` at each corner (schematic sense amp and output
-latch): the StrongARM sees two 25 fF bitlines held near VDD through 200 kohm, and a search on the
-difference finds the input that flips each sample. The write_path rows come from `--samples 0`
-and `--samples 10` runs on the schematic periphery with the extracted bitcell load; the write
-wordline ends at clk falling, so the clk high time has a least value.
+The read_path bench reads the far row after its neighbour at every delay code at 5 MHz, with dout
+taken at clk falling, where the controller registers it in calibration. At ss_0C_0v80 a read at
+code 1 takes 9.7 ns from the address pin to the latch output, then 4.9 ns clk to rde, 3.6 ns rde to
+RWL, 21.4 ns RWL to SAE, 4.6 ns to the sense amp's decision and 7.3 ns to the last dout (run
+rp_v7_ss; the read access note gives the table). Code 7 decides 79.3 ns after clk there, inside the
+100 ns clk high time.
+
+The sense_offset rows come from `--samples 30` at each corner. The StrongARM sees two 25 fF
+bitlines held near VDD through 200 kohm, and sense enable comes from the delay chain's own driver at
+code 0 with the load of the other 15 columns. A search on the difference finds the input that flips
+each sample. The write_path rows come from `--samples 0` and `--samples 10` runs; the write
+wordline ends at clk falling, so the clk high time has a least value. The setup and hold benches
+print each time as the pins see it, because the clk pin crosses vdd/2 up to 3 ns after an address
+pin under the same source edge.
 
 The controller rows come from logic simulation of the RTL in Icarus, not from the model, a
 schematic or a layout, in the runs `signoff sim signoff/sunretainsram.toml controller_bench` and
@@ -143,31 +148,31 @@ would hide a flop without reset.
 
 The supply and standby benches feed each block group of the core, and the controller, from a
 source of its own, and print each group's current beside the total, named after the group (for
-example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through the
-bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
-gives each group's current in the closing sign-off run (extracted cell), against the supply budget of 7.3 uA (1.45 pC a cycle). The column before the
-cuts comes from supply and standby runs on the schematic cell and the read path that still ended the read at the far column's
-completion; the present read path has no supply figure from before the cuts.
+example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through
+the bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
+gives each group's current in the closing sign-off run on the low-threshold periphery, beside the
+standard-device macro of the run before it (clean clone of 9361905), against the supply budget of
+7.3 uA (1.45 pC a cycle).
 
-| Group | Blocks | Supply at tt (uA) | Before the cuts (uA) | Budget (uA) | Standby at ff 70 C (uA) |
-|-------|--------|-------------------|----------------------|-------------|-------------------------|
-| sense | sense amps, output latches and dout drivers | 3.143 | 3.378 | 1.75 | 0.091 |
-| delay | delay chain with its code units, SAE driver | 1.379 | 1.992 | 1.00 | 0.043 |
-| latch | input latches with the port mux, latch enables | 1.104 | 2.279 | 0.75 | 0.426 |
-| row | row select, read and write wordline drivers | 1.000 | 1.148 | 0.50 | 0.334 |
-| read | read timing and the rde driver | 0.611 | 0.727 | 2.00 | 0.043 |
-| bitline | read bitline precharge and equaliser | 0.300 | 0.334 | 0.50 | 0.000 |
-| replica | replica row | 0.109 | 0.155 | 0.50 | 0.005 |
-| ctrl | controller | 0.078 | 0.077 | 0.25 | 0.003 |
-| write | write timing and write drivers | 0.004 | 0.004 |  | 0.126 |
-| array | 256 bitcells | 0.002 | 0.001 |  | 0.006 |
-| total |  | 7.728 | 10.094 | 7.25 | 1.078 |
+| Group | Blocks | Supply at tt (uA) | Standard devices (uA) | Budget (uA) | Standby at ff 70 C (uA) |
+|-------|--------|-------------------|-----------------------|-------------|-------------------------|
+| sense | sense amps, output latches and dout drivers | 3.104 | 3.143 | 1.75 | 0.098 |
+| delay | delay chain with its code units, SAE driver | 1.420 | 1.379 | 1.00 | 0.109 |
+| latch | input and data latches with the port mux, latch enables | 1.131 | 1.104 | 0.75 | 0.459 |
+| row | row select, read and write wordline drivers | 0.985 | 1.000 | 0.50 | 0.181 |
+| read | read timing and the rde driver | 0.573 | 0.611 | 2.00 | 0.088 |
+| bitline | read bitline precharge and equaliser | 0.335 | 0.300 | 0.50 | 0.000 |
+| replica | replica row | 0.113 | 0.109 | 0.50 | 0.006 |
+| ctrl | controller | 0.077 | 0.078 | 0.25 | 0.003 |
+| write | write timing and write drivers | 0.004 | 0.004 |  | 0.131 |
+| array | 256 bitcells | 0.001 | 0.002 |  | 0.006 |
+| total |  | 7.742 | 7.728 | 7.25 | 1.081 |
 
-The total meets the specification's 8 uA, with all 32 reads right and every cell at its rail, but
-not the design budget of 7.3 uA. The sense, delay, latch and row groups still exceed their
-share, while the read, bitline and replica groups stay well inside theirs. The design failure note
-on the supply current gives the five changes that cut the charge and what each one saved. No
-pfet_01v8_lvt is used anywhere in the macro.
+The total meets the specification's 8 uA, but not the design budget of 7.3 uA. The sense, delay,
+latch and row groups still exceed their share. In standby the row group fell from 0.334 to
+0.181 uA with four write wordline pull-up fingers in place of eight, and the off lvt pull-ups of the
+read and delay groups leak about 0.2 uA at ff 70 C. At fs 70 C they leak three times as much, and the standby
+rows there are not met (design failure note on standby at fs 70 C).
 
 The controller goes through the stock OpenROAD-flow-scripts flow for sky130hd by `flow/run.sh`,
 which the flow bench starts in its own run folder. The flow synthesises the controller's RTL with
@@ -176,11 +181,10 @@ at two corners: slow, the kit's ss_n40C_1v28 Liberty, and fast, its ff_n40C_1v95
 has no Liberty at 0.8 V, so the slow corner is its lowest-supply slow view, and these slacks do not
 cover the controller on the retention rail. OpenSTA then times the routed netlist with its
 extracted parasitics at each corner in a session of its own, with a 5 % derate (0.95 early, 1.05
-late) on every delay. The clock period is 200 ns, the 5 MHz user clock. Calibration runs at
-1.25 MHz at most, but the reset synchroniser, the clock gate latch and cal_sel run on clk at the
-user clock, and a bypass start runs the sequencer on it, so the faster clock is the one that
-binds. Every input and output is given 40 ns of the cycle outside the controller, the address and
-data setup of the macro's input latches. Clock uncertainty is 1 ns for setup and 0.1 ns for hold,
+late) on every delay. The clock period is 200 ns, the 5 MHz user clock, at which calibration
+now runs too. Every input and output is given 40 ns of the cycle outside the controller, the
+setup that the flow's constraints were written for; the macro's address setup is now 16 ns and
+its din setup 40 ns, and the constraints have not been revised. Clock uncertainty is 1 ns for setup and 0.1 ns for hold,
 and the flow repairs hold to a margin of 0.1 ns.
 
 The table gives the figures of the run `signoff sim signoff/sunretainsram.toml flow --out
@@ -294,25 +298,31 @@ The macro's ports are listed below. Commands are sampled on the rising edge of c
 | VDD, VSS | supply | | retention rail and ground |
 
 The input latches are transparent while clk is low and no read or write pulse runs, and the 16 data
-latches only while we is high as well. Address and data must be set up 40 ns before clk rises (the
-setup of the pattern benches; the latch takes 29 ns at sf 0 C), and we with them for a write: we
-rising together with din reaches the data latch output in 26.3 ns at ss 0 C, as din does with we
-already high. At sf 0 C, in a write that follows a write, le reopens 79 ns after clk falls, and din
-then reaches the data latch output 32 ns after the next clk rising, inside the write (write_path).
-The data latches close 36.9 ns after clk rises at ss 0 C and 42.6 ns at sf 0 C, against 15.1 and
-18.8 ns for the address latches, so din must be held that long. A read ends at clk falling, so the
-clk high time must cover the read at the code in use. Calibration runs 111 clk cycles after the
-reset release and overwrites the array. At 0.8 V its clock must not exceed 1.25 MHz (400 ns clk
-high), because the longest code decides 214 ns after clk rises at ss 0 C. A warm start that must
-keep the contents releases rst_n with cal_bypass high and the saved code on code_in.
+latches only while we is high as well. clk closes both through lvt nfets at its rising edge. The
+timing that the benches apply and check is given below, at 0.8 V, as the pins see it.
+
+| Parameter | Figure | Checked by |
+|-----------|--------|------------|
+| ce and address setup before clk rising | 16.9 ns at ss 0 C, 18.5 ns at sf 0 C (16 ns at the sources); least 13.9 and 9.5 ns | setup, pattern |
+| we and din setup before clk rising | 40 ns at the sources | pattern, write_path |
+| address hold after clk rising | 16 ns at the sources | hold at sf 0 C and ff 70 C |
+| din hold after clk rising | 28 ns at the sources | hold at sf 0 C and ff 70 C |
+| clk high time | 100 ns: the read ends and the write wordline falls at clk falling | pattern, read_path, write_path |
+| clk frequency | 5 MHz, in calibration too; code 7 decides 79.3 ns after clk rising at ss 0 C | read_path, pattern |
+
+we and din reach the data latches through pfet_01v8 pull-ups, which keep the standby current down,
+so they need a longer setup than the address. A read ends at clk falling, so the clk high time must
+cover the read at the code in use. Calibration runs 111 clk cycles after the reset release and
+overwrites the array. A warm start that must keep the contents releases rst_n with cal_bypass high
+and the saved code on code_in. clk must be parked low in standby.
 
 ## 5. Set-up and tests
 
 Two commands set everything up and run it on a fresh machine of this project's kind, with the
 kit under `$PDK_ROOT`:
 
-    make        # synthesise the controller, build the co-simulation and run the pattern bench at tt
-    make test   # pytest, then signoff run on every configuration in signoff/ (this is CI)
+    make        # build everything, then read the far row at every code at tt (about 5 minutes)
+    make test   # pytest, then signoff run on every configuration in signoff/ (this is CI, about 2 hours on 8 cores)
 
 `bash .ci/run` installs the packages that the tests use and then runs `make test`.
 
@@ -321,9 +331,12 @@ project's machines and is not part of this repository. Only a run whose last lin
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
 
-Other targets: `make sim BENCH=cell_margins CORNER=ss_0C_0v80` runs one bench at one corner,
-`make layout` draws the bitcell, dummy and tile, `make loads` checks the cell load against the
-extracted tile, `make flow` runs the controller through the OpenROAD flow in `build/flow` and
+The Makefile stops with a message when `PDK_ROOT` is not set. Other targets: `make sim
+BENCH=cell_margins CORNER=ss_0C_0v80 SAMPLES=0` runs one bench at one corner (a pattern run takes
+about 30 minutes), `make layout` draws the bitcell, the dummy and the two tiles, `make loads`
+checks the cell load against the extracted tiles, `make sense-step SENSE_CODE=N` compares the
+sense decisions of 16 reads at the pattern's solver setting with a 1 ns step limit at sf 0 C
+(about 10 minutes), `make flow` runs the controller through the OpenROAD flow in `build/flow` and
 prints its figures, and `make generate` rewrites the generated netlists and stimulus from their
 scripts.
 
