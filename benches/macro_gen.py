@@ -27,7 +27,8 @@ with every storage node held did not converge in 15 minutes at ff 70 C.
 import sys
 from pathlib import Path
 
-from stimulus import EDGE, RULE, SETUP, banner, clock_points, end_sample, pwl
+from stimulus import (EDGE, RULE, SETUP, banner, checkerboard, checkerboard_bit, clock_points,
+                      end_sample, pwl)
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "cells"))
@@ -50,9 +51,6 @@ GROUPS = list(gen_levels.SUPPLIES) + ["ctrl"]
 PINS = (["clk", "rst_n", "cal_bypass"] + [f"code_in{bit}" for bit in range(3)] + ["ce", "we"]
         + [f"a{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(COLUMNS)])
 
-
-def checkerboard_bit(row, column):
-    return (row + column) % 2 == 0
 
 
 def clock(edges, period, start):
@@ -207,9 +205,6 @@ ACCESS_TRTOL = 1
 ACCESS_MAX_STEP = 10e-9
 
 
-def word(row):
-    return sum(1 << column for column in range(COLUMNS) if checkerboard_bit(row, column))
-
 
 def held_levels(changes, values):
     """A pin that takes each value at its change time and holds it."""
@@ -227,7 +222,7 @@ def standby_high():
     is high while clk stays low."""
     lines = banner("standby_high_stimulus.inc", "bypass at code 7, dout 0x0000, pins high", SCRIPT)
     points, bypass_end = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
-    accesses = [(1, 0x0000), (0, None), (1, word(CLEARED_ROW))]
+    accesses = [(1, 0x0000), (0, None), (1, checkerboard(CLEARED_ROW))]
     edges = [bypass_end + CAL_PERIOD + k * CAL_PERIOD for k in range(len(accesses))]
     stopped = edges[-1] + CAL_PERIOD
     lines.append(pwl("clk_in", "clk_in", clock_points(edges, CAL_PERIOD, points)))

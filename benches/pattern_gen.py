@@ -19,7 +19,7 @@ each edge.
 from dataclasses import dataclass
 from pathlib import Path
 
-from stimulus import DATA_SETUP, EDGE, SETUP, banner, clock_points, end_sample, pwl
+from stimulus import DATA_SETUP, EDGE, SETUP, banner, checkerboard, clock_points, end_sample, pwl
 
 WORDS = 16
 FAR_ROW = 15
@@ -43,9 +43,6 @@ RELTOL = 1e-3
 
 HERE = Path(__file__).resolve().parent
 
-
-def checkerboard(word):
-    return 0xAAAA if word % 2 else 0x5555
 
 
 @dataclass

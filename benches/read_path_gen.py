@@ -13,7 +13,7 @@ committed beside this script and carries a generated banner.
 
 from pathlib import Path
 
-from stimulus import chain, checkerboard_ic
+from stimulus import chain, checkerboard, checkerboard_bit, checkerboard_ic
 
 HERE = Path(__file__).resolve().parent
 COLUMNS = 16
@@ -31,12 +31,6 @@ FIRST_EDGE = 300e-9
 CAPTURE_BEFORE = 2e-9  # the controller registers dout at clk falling
 
 
-def checkerboard_bit(row, column):
-    return (row + column) % 2 == 0
-
-
-def word(row):
-    return sum(1 << column for column in range(COLUMNS) if checkerboard_bit(row, column))
 
 
 def ns(t):
@@ -151,7 +145,7 @@ def measures(sequence, edges):
     lines = ["* measures"]
     errors = []
     for index, ((row, code), t) in enumerate(zip(sequence, edges)):
-        expected = word(row)
+        expected = checkerboard(row)
         high = period(code) / 2
         sample = sample_time(code, t)
         for bit in range(COLUMNS):

@@ -16,7 +16,7 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from stimulus import EDGE, RULE, chain, checkerboard_ic, pwl
+from stimulus import EDGE, RULE, chain, checkerboard, checkerboard_ic, pwl
 
 HERE = Path(__file__).resolve().parent
 COLUMNS = 16
@@ -66,9 +66,6 @@ SETTINGS = {
 # ----------------------------------------------------------------------------
 # Reads
 # ----------------------------------------------------------------------------
-def checkerboard(word):
-    return 0xAAAA if word % 2 else 0x5555
-
 
 def reads():
     """A read of word 15 as the previous probe's last, then words 0 to 15."""

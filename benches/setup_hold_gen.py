@@ -19,7 +19,8 @@ are committed beside this script and carry a generated banner.
 
 from pathlib import Path
 
-from stimulus import EDGE, RULE, SETUP, banner, chain, checkerboard_ic, pwl
+from stimulus import (EDGE, RULE, SETUP, banner, chain, checkerboard, checkerboard_bit,
+                      checkerboard_ic, pwl)
 
 HERE = Path(__file__).resolve().parent
 SCRIPT = "benches/setup_hold_gen.py"
@@ -58,12 +59,6 @@ DATASHEET_FIGURE = {"setup": "setup_ns", "address": "address_hold_ns", "data": "
 NONE_PASSES = 1000
 
 
-def checkerboard_bit(row, column):
-    return (row + column) % 2 == 0
-
-
-def word(row):
-    return sum(1 << column for column in range(COLUMNS) if checkerboard_bit(row, column))
 
 
 def complement(value, bits):
@@ -117,10 +112,10 @@ def hold_cycles():
     of row 0 rises to row 15, so both pin edges race the latch, and every read
     flips dout in columns 0 to 14. At each data hold the far row is written
     twice, each write flipping all 16 cells."""
-    far, near = word(FAR_ROW), word(OPPOSITE_ROW)
+    far, near = checkerboard(FAR_ROW), checkerboard(OPPOSITE_ROW)
     if complement(far, COLUMNS) != near:
         raise ValueError("the two rows of the hold bench must hold complementary words")
-    corner = word(OPPOSITE_ROW) >> FAR_COLUMN & 1
+    corner = checkerboard(OPPOSITE_ROW) >> FAR_COLUMN & 1
     cycles = [Cycle(FAR_ROW, LONG_SETUP)]
     for hold in ADDRESS_HOLDS_NS:
         corner ^= 1
@@ -149,7 +144,7 @@ def edges_of(cycles):
 def expected_words(cycles):
     """The word that each read must give, from the checkerboard and the
     writes before it."""
-    stored = {row: word(row) for row in range(ROWS)}
+    stored = {row: checkerboard(row) for row in range(ROWS)}
     out = []
     for cycle in cycles:
         if cycle.write:

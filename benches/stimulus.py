@@ -63,13 +63,23 @@ def chain(name, terms, how):
     return lines
 
 
+def checkerboard_bit(row, column):
+    """The bit that the checkerboard stores in a cell: 1 where row + column is even."""
+    return (row + column) % 2 == 0
+
+
+def checkerboard(word):
+    """The checkerboard word of a row, 0x5555 when even and 0xAAAA when odd."""
+    return 0xAAAA if word % 2 else 0x5555
+
+
 def checkerboard_ic(rows, columns, far_row, far_column):
     """.ic lines that set the far row and column cells to the checkerboard."""
     ic = []
     for row in range(rows):
         for column in range(columns):
             if row == far_row or column == far_column:
-                bit = (row + column) % 2 == 0
+                bit = checkerboard_bit(row, column)
                 cell = f"xcore.xarray.xcell_{row}_{column}"
                 ic.append(f"v({cell}.q)={{vdd*{int(bit)}}} v({cell}.qb)={{vdd*{int(not bit)}}}")
     return [".ic " + " ".join(ic[start:start + 4]) for start in range(0, len(ic), 4)]

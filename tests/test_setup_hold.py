@@ -117,7 +117,7 @@ def test_reads_at_an_address_hold_move_to_the_other_row():
 
 def test_hold_writes_flip_every_cell_they_reach():
     cycles = gen.hold_cycles()
-    stored = {15: gen.word(15), 0: gen.word(0)}
+    stored = {15: gen.checkerboard(15), 0: gen.checkerboard(0)}
     for cycle in cycles:
         if cycle.write:
             mask = 0xFFFF if cycle.row == 15 else 0x8000
@@ -134,12 +134,12 @@ def test_every_read_flips_dout_in_columns_0_to_14():
 
 def test_writes_to_row_0_reach_only_the_far_column():
     cycles = [gen.Cycle(0, 40e-9, 0xFFFF), gen.Cycle(0, 40e-9)]
-    assert gen.expected_words(cycles)[1] == gen.word(0) | 0x8000
+    assert gen.expected_words(cycles)[1] == gen.checkerboard(0) | 0x8000
 
 
 def test_reads_expect_the_last_written_word():
     cycles = [gen.Cycle(15, 40e-9), gen.Cycle(15, 40e-9, 0x1234), gen.Cycle(15, 40e-9), gen.Cycle(0, 40e-9)]
-    assert gen.expected_words(cycles) == [gen.word(15), None, 0x1234, gen.word(0)]
+    assert gen.expected_words(cycles) == [gen.checkerboard(15), None, 0x1234, gen.checkerboard(0)]
 
 
 def test_pin_changes_closer_than_an_edge_are_refused():

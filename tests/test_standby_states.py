@@ -78,7 +78,7 @@ def test_accesses_clear_dout_and_restore_the_row():
     pins = sources()
     rising = [t for (t0, v0), (t, v) in zip(pins["clk"], pins["clk"][1:]) if v0 == 0 and v == 1]
     accesses = rising[-3:]
-    restored = macro_gen.word(macro_gen.CLEARED_ROW)
+    restored = macro_gen.checkerboard(macro_gen.CLEARED_ROW)
     for edge, write, data in zip(accesses, (1, 0, 1), (0x0000, None, restored)):
         assert level_at(pins["ce"], edge) == 1
         assert level_at(pins["we"], edge) == write
