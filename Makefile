@@ -22,7 +22,7 @@ RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 TILES    := sram8t_tile sram8t_tile8
 
-.PHONY: all build layout loads plots sim test pytest signoff generate crossings sense-step flow clean
+.PHONY: all build layout loads plots sim test pytest signoff generate crossings startup sense-step flow clean
 
 # The first job: build everything, then read the far row at every delay
 # code at the typical corner (read_path, about 3 minutes), printing each row
@@ -33,7 +33,8 @@ all: build
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: layout build/ctrl/sunretainsram_ctrl.spice build/cosim/pattern_reduced.vvp build/cosim/pattern_full.vvp
+build: layout build/ctrl/sunretainsram_ctrl.spice build/cosim/pattern_reduced.vvp build/cosim/pattern_full.vvp \
+       build/cosim/startup_twin.vvp
 
 layout: $(TILES:%=build/layout/%.gds)
 
@@ -61,6 +62,11 @@ build/cosim/pattern_full.vvp: $(RTL) $(WRAPPER)
 	mkdir -p build/cosim
 	iverilog -g2012 -DFULL_ARRAY -o $@ $(WRAPPER) $(RTL)
 
+# the controller's RTL alone, beside its kit-cell netlist in startup_calibration
+build/cosim/startup_twin.vvp: $(RTL)
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $(RTL)
+
 # generated netlists and stimulus, committed beside their scripts
 generate: build/loads/sram8t_load.sp
 	$(PYTHON) cells/gen_levels.py
@@ -69,6 +75,7 @@ generate: build/loads/sram8t_load.sp
 	$(PYTHON) benches/read_path_gen.py
 	$(PYTHON) benches/sense_step_gen.py
 	$(PYTHON) benches/setup_hold_gen.py
+	$(PYTHON) benches/startup_gen.py
 	$(PYTHON) layout/tile_netlist.py
 	cp build/loads/sram8t_load.sp cells/sram8t_load.sp
 
@@ -129,6 +136,25 @@ build/crossings/%/status:
 	/usr/bin/time -o $(@D)/time -f "%U %S %e" \
 	    $(call cross_command,$(word 1,$(subst /, ,$*)),$(word 2,$(subst /, ,$*))) \
 	    > $(@D)/console.log 2>&1; echo $$? > $@
+
+# ----------------------------------------------------------------------------
+# Start-up on kit cells
+# ----------------------------------------------------------------------------
+# Calibration of the macro top with its kit-cell controller at the start-up
+# clock, once a corner, outside CI: one run takes about an hour of one core.
+STARTUP_CONFIG  := startup/startup.toml
+STARTUP_CORNERS := tt_27C_0v80 ss_0C_0v80 ff_70C_0v80 sf_0C_0v80 fs_70C_0v80
+startup_command  = signoff sim $(STARTUP_CONFIG) startup_calibration --corner $(1) --samples 0 -j 1 \
+                   --out build/startup/$(1)/run
+
+startup: build
+	$(MAKE) -j 2 $(STARTUP_CORNERS:%=build/startup/%/status)
+	grep -h "startup_calibration_errors" build/startup/*/console.log
+
+build/startup/%/status:
+	mkdir -p $(@D)
+	/usr/bin/time -o $(@D)/time -f "%U %S %e" $(call startup_command,$*) > $(@D)/console.log 2>&1; \
+	    echo $$? > $@
 
 # ----------------------------------------------------------------------------
 # Sense-decision time step

@@ -13,6 +13,12 @@ EDGE = 0.5e-9
 SETUP = 16e-9
 DATA_SETUP = 40e-9
 
+# Start-up clock, as the datasheet states it. The controller's kit cells have
+# pfet_01v8_hvt pull-ups, which are below threshold at 0.8 V in the cold slow
+# corners, so calibration and the bypass run on a slower clock than the user
+# port.
+START_PERIOD = 4e-6
+
 # A .meas at the very end of a run lies outside it and fails.
 SAMPLE_BEFORE_END = 10e-9
 
@@ -73,13 +79,13 @@ def checkerboard(word):
     return 0xAAAA if word % 2 else 0x5555
 
 
-def checkerboard_ic(rows, columns, far_row, far_column):
+def checkerboard_ic(rows, columns, far_row, far_column, prefix=""):
     """.ic lines that set the far row and column cells to the checkerboard."""
     ic = []
     for row in range(rows):
         for column in range(columns):
             if row == far_row or column == far_column:
                 bit = checkerboard_bit(row, column)
-                cell = f"xcore.xarray.xcell_{row}_{column}"
+                cell = f"{prefix}xcore.xarray.xcell_{row}_{column}"
                 ic.append(f"v({cell}.q)={{vdd*{int(bit)}}} v({cell}.qb)={{vdd*{int(not bit)}}}")
     return [".ic " + " ".join(ic[start:start + 4]) for start in range(0, len(ic), 4)]

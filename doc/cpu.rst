@@ -163,3 +163,22 @@ timing's replica rows, a user sequence trimmed to the checks that the rows
 need, and the tolerance: the sign-off's reltol of 3e-3 with trtol 1, or a
 time point every 2 ns while clk is high, gave the same decisions as a 1 ns
 step limit in the 16-read deck.
+
+4. Start-up benches
+===================
+
+The startup_bypass bench was added after that run. It simulates the macro
+top with its kit-cell controller (3141 transistors) on the reduced array,
+about 6300 transistors in all, with a 20 ns step limit over 33 us. In its
+first runs, made one corner each with ``signoff sim`` and five runs at once,
+it took 11.0 CPU minutes at ff_70C_0v80, 11.6 at fs_70C_0v80, 14.6 at
+tt_27C_0v80, 20.3 at sf_0C_0v80 and 27.8 at ss_0C_0v80, and each run held
+4.4 GB. Its five runs add about 85 CPU minutes to CI, and its row comes first among the project's own rows, so
+that the runs start while the pattern runs are going and not beside the
+whole-macro standby runs at the end of the queue. The bench allows 45
+minutes a run.
+
+A calibration on the same rig (startup_calibration, outside CI) runs 116
+start-up edges. A first deck of that rig ran 12 edges of a 1 MHz clock in
+7 minutes at tt_27C_0v80, with 9.2 Newton iterations a time point, so one
+calibration takes over an hour of one core.

@@ -418,3 +418,9 @@ gives each finding with its fix.
      - le and dle are pulled low by clk through nfet_01v8_lvt, ahead of
        their pfet edges.
      - hold at sf 0 C and ff 70 C
+   * - J6
+     - The kit-cell controller stalls at 0.8 V on a 5 MHz clock.
+     - blocks start-up
+     - clkbuf_16 on the gated clock and reset; the gate skips the release
+       edge; a 250 kHz start-up clock.
+     - startup_bypass at every corner

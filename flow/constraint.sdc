@@ -6,9 +6,10 @@ current_design sunretainsram_ctrl
 # ----------------------------------------------------------------------------
 # Clock
 # ----------------------------------------------------------------------------
-# clk is the macro's user clock, 5 MHz at most. Calibration runs at 1.25 MHz
-# or slower, but the reset synchroniser, the clock gate and cal_sel also run
-# at the user clock, and a bypass start runs the sequencer on it.
+# clk is the macro's user clock, 5 MHz at most. Calibration and the bypass
+# run on the 250 kHz start-up clock, which the Liberty views above 1.28 V
+# cannot time at 0.8 V, but the reset synchroniser, the clock gate and
+# cal_sel also take the user clock after ready.
 set period 200.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 1.0 [get_clocks clk]

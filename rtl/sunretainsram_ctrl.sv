@@ -57,9 +57,13 @@ module sunretainsram_ctrl (
     // -------------------------------------------------------------------------
     // The enable is latched while clk is low, so the gated clock has no glitch.
     // After ready the controller sleeps until the next reset.
+    // The gated clock also skips the edge on which run_n rises. At 0.8 V the
+    // released reset can reach the flops ahead of that gated edge, and some
+    // of them would then take it, so their first edge comes a cycle later,
+    // with the reset well released.
     logic clock_enable, enable_latched, gclk;
 
-    assign clock_enable = !ready;
+    assign clock_enable = run_n && !ready;
 
     always_latch
         if (!clk) enable_latched = clock_enable;

@@ -7,6 +7,7 @@ import gen_levels
 import macro_gen
 import pattern_gen
 import read_path_gen
+import startup_gen
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,3 +38,10 @@ def test_macro_stimulus_matches_script():
 
 def test_read_path_deck_matches_script():
     assert (ROOT / "benches" / "read_path.sp").read_text() == read_path_gen.deck()
+
+
+def test_startup_benches_match_script():
+    assert (ROOT / "benches" / "startup_rig.inc").read_text() == startup_gen.rig()
+    for bypass in (True, False):
+        name, text = startup_gen.stimulus(bypass)
+        assert (ROOT / "benches" / name).read_text() == text, name

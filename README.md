@@ -32,8 +32,9 @@ The figure below shows one access through the macro.
 
 ## 2. Results
 
-The macro reads on the kit's low-threshold periphery and calibrates at the 5 MHz user clock. In
-the closing sign-off run every locked row is met except those listed here:
+The macro reads on the kit's low-threshold periphery. Its controller starts on a 250 kHz start-up
+clock, and the user port runs at 5 MHz after ready. In the closing sign-off run every locked row is
+met except those listed here:
 
 - bitline_split is not met: 35.3 mV at ss_0C_0v80 against 40 mV, from the transistor column
   in rows of load cells (pending list).
@@ -67,12 +68,17 @@ schematic.
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
 | flow_violations | 0 | 0 | flow's own slow and fast corners | flow | met |
-| flow_setup_slow | >= 0 ns | 42.359 ns | ss_n40C_1v28 Liberty | flow | met |
-| flow_setup_fast | >= 0 ns | 57.571 ns | ff_n40C_1v95 Liberty | flow | met |
-| flow_hold_slow | >= 0 ns | 0.881 ns | ss_n40C_1v28 Liberty | flow | met |
-| flow_hold_fast | >= 0 ns | 0.108 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_setup_slow | >= 0 ns | 42.446 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_setup_fast | >= 0 ns | 57.583 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_hold_slow | >= 0 ns | 1.941 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_hold_fast | >= 0 ns | 0.111 ns | ff_n40C_1v95 Liberty | flow | met |
 
-The project's own rows are listed below, from the same run.
+The project's own rows are listed below, from the same run, except startup_bypass_errors. That row
+is new since the run, and its figures come from one `signoff sim signoff/sunretainsram.toml
+startup_bypass --corner NAME` run at each corner on the present netlists (schematic core, reduced
+array with the extracted cell, controller as kit cells). The controller netlist changed after the
+closing run (its clock buffers are described below), so the supply and standby figures below are
+those of the netlist before.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
@@ -96,9 +102,11 @@ The project's own rows are listed below, from the same run.
 | hold_errors | 0 | 0 at 14.2 ns (sf) and 16.1 ns (ff) address hold, 26.2 and 28.1 ns din hold, at the pins | sf_0C_0v80, ff_70C_0v80 | hold | met |
 | standby_pins_high | <= 1.5 uA | 1.310 uA (ff), 2.077 uA (fs) | ff_70C_0v80, fs_70C_0v80 | standby_high | not met |
 | standby_leakage_fs | <= 1.5 uA | 1.741 uA | fs_70C_0v80 | standby | not met |
+| startup_bypass_errors | 0 | 0 at every corner, ready on the fourth start-up edge | all five | startup_bypass | met |
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
-others as the extracted cell load. Calibration and the user reads both run at 5 MHz, with the
+others as the extracted cell load. It runs the controller's RTL in co-simulation, and calibration
+and the user reads both run at 5 MHz there, not yet at the start-up clock (pending list), with the
 address 16 ns and we and din 40 ns ahead of clk at the sources. It calibrates to code 1 at tt, ss,
 ff and fs and to code 3 at sf_0C_0v80, and reads every word at every corner. The least split of
 each run comes from column 15 in a row of load cells. There the 15 loads, whose read gates are tied
@@ -181,30 +189,36 @@ at two corners: slow, the kit's ss_n40C_1v28 Liberty, and fast, its ff_n40C_1v95
 has no Liberty at 0.8 V, so the slow corner is its lowest-supply slow view, and these slacks do not
 cover the controller on the retention rail. OpenSTA then times the routed netlist with its
 extracted parasitics at each corner in a session of its own, with a 5 % derate (0.95 early, 1.05
-late) on every delay. The clock period is 200 ns, the 5 MHz user clock, at which calibration
-now runs too. Every input and output is given 40 ns of the cycle outside the controller, the
+late) on every delay. The clock period is 200 ns, the 5 MHz user clock, which also reaches the
+reset synchroniser, the clock gate and cal_sel after ready; the Liberty views at 1.28 V and above
+do not describe the start-up clock at 0.8 V, which the startup benches set on transistors. Every input and output is given 40 ns of the cycle outside the controller, the
 setup that the flow's constraints were written for; the macro's address setup is now 16 ns and
 its din setup 40 ns, and the constraints have not been revised. Clock uncertainty is 1 ns for setup and 0.1 ns for hold,
 and the flow repairs hold to a margin of 0.1 ns.
 
-The table gives the figures of the run `signoff sim signoff/sunretainsram.toml flow --out
-build/signoff/flw`, on the RTL with the search bound fix, which come from the flow's own routed and extracted layout, not from a
-simulation.
+The table gives the figures of a run of `flow/run.sh`, the flow bench's script, on the RTL whose
+gated clock waits for the reset release. They come from the flow's own routed and extracted layout,
+not from a simulation.
 
 | Figure | Value | Worst path |
 |--------|-------|------------|
 | detailed-route violations | 0 | |
 | nets with antenna violations | 0 | |
-| setup slack, slow | 42.359 ns | cal_sel, launched at clk falling, to its output port |
-| setup slack, fast | 57.571 ns | cal_sel to its output port |
-| hold slack, slow | 0.881 ns | |
-| hold slack, fast | 0.108 ns | |
-| cells after synthesis | 258 | |
-| CPU time of the flow | 3.5 min (211.4 s) in 2.0 min of wall time on two cores | |
+| setup slack, slow | 42.446 ns | cal_sel, launched at clk falling, to its output port |
+| setup slack, fast | 57.583 ns | |
+| hold slack, slow | 1.941 ns | |
+| hold slack, fast | 0.111 ns | |
+| cells after synthesis | 264 | |
+| CPU time of the flow | 7.1 min (423.9 s) in 4.7 min of wall time on two cores, beside five simulations | |
 
 The routed netlist is the flow's own synthesis. The transistor benches simulate the netlist that
-`rtl/synth.tcl` writes, and the transistor run of the routed controller against the macro's dout
-timing at 0.8 V is still open (pending list).
+`rtl/synth.tcl` writes. It puts one sky130_fd_sc_hd__clkbuf_16 on the gated clock and one on the
+released reset, each of which reaches all 58 flops, because at 0.8 V the hvt pull-up of a small
+gate could not swing those nets within a clock phase (design failure note on the controller's
+stall at 0.8 V). The gated clock skips the edge on which the reset is released, so that no flop
+takes that edge while the release is still on its way. The transistor run of the routed
+controller, with the flow's own clock tree and port buffers, against the macro's dout timing at
+0.8 V is still open (pending list).
 
 ## 3. Layout
 
@@ -308,12 +322,16 @@ timing that the benches apply and check is given below, at 0.8 V, as the pins se
 | address hold after clk rising | 16 ns at the sources | hold at sf 0 C and ff 70 C |
 | din hold after clk rising | 28 ns at the sources | hold at sf 0 C and ff 70 C |
 | clk high time | 100 ns: the read ends and the write wordline falls at clk falling | pattern, read_path, write_path |
-| clk frequency | 5 MHz, in calibration too; code 7 decides 79.3 ns after clk rising at ss 0 C | read_path, pattern |
+| start-up clock | period at least 4 us (250 kHz), 50 % duty, from before the rst_n release until ready rises | startup_bypass |
+| clk frequency after ready | 5 MHz; code 7 decides 79.3 ns after clk rising at ss 0 C | read_path, pattern |
 
 we and din reach the data latches through pfet_01v8 pull-ups, which keep the standby current down,
 so they need a longer setup than the address. A read ends at clk falling, so the clk high time must
-cover the read at the code in use. Calibration runs 111 clk cycles after the reset release and
-overwrites the array. A warm start that must keep the contents releases rst_n with cal_bypass high
+cover the read at the code in use. Calibration runs 111 start-up clock cycles after the reset
+release (about 450 us) and overwrites the array, and the bypass raises ready on the fourth. The
+controller's kit cells have pfet_01v8_hvt pull-ups, which are below threshold at 0.8 V in the cold
+slow corners, so it is clocked slowly until ready and sleeps after it, while the core takes the
+5 MHz user clock. A warm start that must keep the contents releases rst_n with cal_bypass high
 and the saved code on code_in. clk must be parked low in standby.
 
 ## 5. Set-up and tests
@@ -339,6 +357,10 @@ sense decisions of 16 reads at the pattern's solver setting with a 1 ns step lim
 (about 10 minutes), `make flow` runs the controller through the OpenROAD flow in `build/flow` and
 prints its figures, and `make generate` rewrites the generated netlists and stimulus from their
 scripts.
+
+`make startup` runs the calibration start of the macro top with its kit-cell controller
+(`startup/startup.toml`) once at each of the five corners, outside CI, two runs at a time, since
+one run takes over an hour (12 edges of a 1 MHz clock on the same rig took 7 minutes at tt); no record of it exists yet (pending list).
 
 `make crossings` runs each block's shortest bench once, outside CI, at the corners where the
 ranges cross (the five process corners at 1.0 V, slow and hot and fast and cold at 0.8 V, and
