@@ -30,6 +30,7 @@ from stimulus import (DATA_SETUP, EDGE, RULE, SETUP, START_PERIOD, banner, chain
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "cells"))
 import gen_levels  # noqa: E402
+from pattern_gen import dout_seen, level_points  # noqa: E402
 
 SCRIPT = "benches/startup_gen.py"
 
@@ -69,14 +70,6 @@ def user_commands():
     return [Command(0, FAR_ROW), Command(1, FAR_ROW, 0x0FF0), Command(0, FAR_ROW), Command(0, 14)]
 
 
-def dout_seen(word, stored):
-    """dout of a read: a load cell reads the checkerboard value it is tied to."""
-    if word == FAR_ROW:
-        return stored
-    mask = 1 << FAR_COLUMN
-    return (checkerboard(word) & ~mask) | (stored & mask)
-
-
 # ----------------------------------------------------------------------------
 # Rig
 # ----------------------------------------------------------------------------
@@ -108,16 +101,6 @@ def rig():
 # ----------------------------------------------------------------------------
 # Stimulus and measures
 # ----------------------------------------------------------------------------
-def level_points(values, times, setup):
-    """A pin that takes values[i] one setup time before edge i."""
-    points, last = [(0.0, 0.0)], 0
-    for value, t in zip(values, times):
-        if value != last:
-            points += [(t - setup, float(last)), (t - setup + EDGE, float(value))]
-            last = value
-    return points
-
-
 def timeline(start_edges):
     release = FIRST_EDGE + (RESET_EDGES - 0.3) * START_PERIOD
     start = [FIRST_EDGE + k * START_PERIOD for k in range(RESET_EDGES + start_edges)]
@@ -147,7 +130,7 @@ def read_checks(user):
         if command.we:
             shadow[command.addr] = command.din
             continue
-        value = dout_seen(command.addr, shadow[command.addr])
+        value = dout_seen(command.addr, shadow[command.addr], full=False)
         sample = user[index + 1] - 1e-9
         for bit in range(WORDS):
             name = f"q{index}_{bit}"
