@@ -182,3 +182,17 @@ A calibration on the same rig (startup_calibration, outside CI) runs 116
 start-up edges. A first deck of that rig ran 12 edges of a 1 MHz clock in
 7 minutes at tt_27C_0v80, with 9.2 Newton iterations a time point, so one
 calibration takes over an hour of one core.
+
+5. A run on a slower machine
+============================
+
+A closing run of the present revision (``bash .ci/run`` on a clean clone of
+7406d5d, empty HOME, five simulations at once) had not ended when this
+record was written. Its five nominal pattern runs printed the figures of the
+record's run to the last digit shown (splits 49.1, 35.3, 69.9, 55.2 and
+73.6 mV, read access 58.8 ns, codes 1 and 3) and took 50.7 (tt), 57.4 (ss),
+43.3 (ff), 53.8 (sf) and 49.0 (fs) minutes of ngspice analysis time, against
+23.3 to 29.5 minutes of wall time in the record's run. The machine ran about
+1.9 times slower, at which the whole CI run would take far more than its
+120 minutes and the pattern run at ss_0C_0v80 comes within 3 minutes of its
+bench's 60.
