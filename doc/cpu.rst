@@ -195,4 +195,5 @@ record's run to the last digit shown (splits 49.1, 35.3, 69.9, 55.2 and
 23.3 to 29.5 minutes of wall time in the record's run. The machine ran about
 1.9 times slower, at which the whole CI run would take far more than its
 120 minutes and the pattern run at ss_0C_0v80 comes within 3 minutes of its
-bench's 60.
+bench's 60. The supply run, 18.8 minutes in the record's run and with no
+limit of its own, reached signoff's 30-minute time-out and gave no figure.
