@@ -141,7 +141,7 @@ build/crossings/%/status:
 # Start-up on kit cells
 # ----------------------------------------------------------------------------
 # Calibration of the macro top with its kit-cell controller at the start-up
-# clock, once a corner, outside CI: one run takes about an hour of one core.
+# clock, once a corner, outside CI: one run takes over an hour of one core.
 STARTUP_CONFIG  := startup/startup.toml
 STARTUP_CORNERS := tt_27C_0v80 ss_0C_0v80 ff_70C_0v80 sf_0C_0v80 fs_70C_0v80
 startup_command  = signoff sim $(STARTUP_CONFIG) startup_calibration --corner $(1) --samples 0 -j 1 \

@@ -30,13 +30,10 @@ from stimulus import (DATA_SETUP, EDGE, RULE, SETUP, START_PERIOD, banner, chain
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "cells"))
 import gen_levels  # noqa: E402
-from pattern_gen import dout_seen, level_points  # noqa: E402
+from pattern_gen import FAR_COLUMN, FAR_ROW, WORDS, dout_seen, level_points  # noqa: E402
 
 SCRIPT = "benches/startup_gen.py"
 
-WORDS = 16
-FAR_ROW = 15
-FAR_COLUMN = 15
 BYPASS_CODE = 5
 
 USER_PERIOD = 200e-9
@@ -182,7 +179,7 @@ def stimulus(bypass):
     lines.append("* measures")
     handover = user[0] - SETUP - 1e-9
     if not bypass:
-        lines.append(".meas tran twin_ready find v(twin_ready) at=" f"{handover * 1e9:.3f}n")
+        lines.append(f".meas tran twin_ready find v(twin_ready) at={handover * 1e9:.3f}n")
         for bit in range(3):
             lines.append(f".meas tran twin_code{bit} find v(twin_code{bit}) at={handover * 1e9:.3f}n")
         lines.append(".meas tran twin_code param='(twin_code0 > vdd/2) + 2*(twin_code1 > vdd/2) + 4*(twin_code2 > vdd/2)'")
