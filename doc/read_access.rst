@@ -434,6 +434,12 @@ the pins. With that setup the pattern testbench (run pat_v7_ss, schematic
 periphery, extracted cell, reduced array) reads every word at ss_0C_0v80
 with a read access of 58.8 ns, inside the 60 ns of the specification, and
 run pat_v6 gives 56.3 ns at sf_0C_0v80. The margin is 1.2 ns at ss 0 C.
+The datasheet states the figure for one sky130_fd_sc_hd__buf_2 input on
+each dout pin beside the controller's own input, which the macro top puts
+on every dout bit. The pattern testbench carries the buf_2 input and runs
+the controller as RTL, so its dout pins lack the controller's input. A
+heavier load on dout, such as another gate's input and a wire, lengthens
+the access.
 
 6. Open items
 =============

@@ -56,10 +56,10 @@ schematic.
 | hold_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV, extracted cell | fs_70C_0v80, 30 samples | cell_margins | met |
-| pattern_errors | 0 | 0 at every corner (code 1; code 3 at sf_0C_0v80) | all five | pattern | met |
+| pattern_errors | 0 | 0 at every corner (code 1; code 3 at sf_0C_0v80); at sf_0C_0v80 consecutive writes fail when we, din, ce and the address change between the setup and hold windows (a word lost, or written with the previous word's data), which the pattern's stimulus does not do | all five | pattern | met |
 | pattern_mismatch | 0 | 0 in both samples (code 1; least splits 30.4 and 24.7 mV) | tt_27C_0v80, 2 samples | pattern | met |
 | bitline_split | >= 40 mV | 35.3 (ss), 49.1 (tt), 55.2 (sf, code 3), 69.9 (ff), 73.6 mV (fs) | all five | pattern | not met |
-| read_access | <= 60 ns | 58.8 ns (16.9 ns setup at the pins) | ss_0C_0v80 | pattern | met |
+| read_access | <= 60 ns | 58.8 ns (16.9 ns setup at the pins), dout load one sky130_fd_sc_hd__buf_2 input a pin and no wire (the pattern run leaves out the controller's own input on dout) | ss_0C_0v80 | pattern | met |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.081 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 7.742 uA | tt_27C_0v80 | supply | met |
@@ -318,11 +318,12 @@ timing that the benches apply and check is given below, at 0.8 V, as the pins se
 | Parameter | Figure | Checked by |
 |-----------|--------|------------|
 | ce and address setup before clk rising | 16.9 ns at ss 0 C, 18.5 ns at sf 0 C (16 ns at the sources); least 13.9 and 9.5 ns | setup, pattern |
-| we and din setup before clk rising | 40 ns at the sources | pattern, write_path |
-| address hold after clk rising | 16 ns at the sources | hold at sf 0 C and ff 70 C |
-| din hold after clk rising | 28 ns at the sources | hold at sf 0 C and ff 70 C |
+| we and din setup before clk rising | 40 ns at the sources; at sf 0 C consecutive writes fail when we, din, ce and the address change between the setup and hold windows (a word lost, or written with the previous word's data) | pattern, write_path |
+| ce and address hold after clk rising | 16 ns at the sources; ce is held as the address | hold at sf 0 C and ff 70 C, which moves the address; ce's hold is not moved by a bench |
+| we and din hold after clk rising | 28 ns at the sources; we is held as din | hold at sf 0 C and ff 70 C, which moves din; we's hold is not moved by a bench |
 | clk high time | 100 ns: the read ends and the write wordline falls at clk falling | pattern, read_path, write_path |
 | start-up clock | period at least 4 us (250 kHz), 50 % duty, from before the rst_n release until ready rises | startup_bypass |
+| read access, address at the pin to the last dout bit | 58.8 ns at ss 0 C, stated for one sky130_fd_sc_hd__buf_2 input on each dout pin beside the controller's own input; the pattern run carries the buf_2 input only, and a heavier load on dout lengthens the access | pattern |
 | clk frequency after ready | 5 MHz; code 7 decides 79.3 ns after clk rising at ss 0 C | read_path, pattern |
 
 we and din reach the data latches through pfet_01v8 pull-ups, which keep the standby current down,
