@@ -7,6 +7,8 @@ endif
 
 CONFIG   := signoff/sunretainsram.toml
 CONFIGS  := $(CONFIG) signoff/sram8t_cell.toml
+# the sign-off configuration and the own block rows that CI leaves out
+SIM_CONFIG := characterise/characterise.toml
 CORNER   ?= tt_27C_0v80
 BENCH    ?= pattern
 SAMPLES  ?= 0
@@ -22,13 +24,13 @@ RTL      := rtl/sunretainsram_ctrl.sv
 WRAPPER  := benches/cosim/pattern_wrap.sv
 TILES    := sram8t_tile sram8t_tile8
 
-.PHONY: all build layout loads plots sim test pytest signoff generate crossings startup sense-step flow clean
+.PHONY: all build layout loads plots sim test pytest signoff characterise generate crossings startup startup-bypass sense-step flow clean
 
 # The first job: build everything, then read the far row at every delay
 # code at the typical corner (read_path, about 3 minutes), printing each row
 # as met or missed.
 all: build
-	signoff sim $(CONFIG) read_path --corner tt_27C_0v80 --samples 0 -j 1 --out build/signoff/first
+	signoff sim $(SIM_CONFIG) read_path --corner tt_27C_0v80 --samples 0 -j 1 --out build/signoff/first
 
 # ----------------------------------------------------------------------------
 # Build
@@ -96,7 +98,7 @@ build/loads/sram8t_load.sp: $(TILES:%=build/extracted/%.spice) cells/gen_loads.p
 # ----------------------------------------------------------------------------
 # one bench at one corner while designing: make sim BENCH=pattern CORNER=ss_0C_0v80
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
+	signoff sim $(SIM_CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
 # controller through the stock OpenROAD flow
 flow:
@@ -107,6 +109,18 @@ pytest: build
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Block rows outside CI
+# ----------------------------------------------------------------------------
+# The own rows of the read path, write path, sense amp, input latch timing and
+# standby with the pins high, each bench at its rows' corners and samples,
+# JOBS runs at a time (about 150 CPU minutes at the speed of the CPU record's
+# sign-off run).
+CHAR_BENCHES := sense_offset read_path write_path setup hold standby_high
+
+characterise: build
+	signoff sim $(SIM_CONFIG) $(CHAR_BENCHES) -j $(JOBS) --out build/characterise
 
 # ----------------------------------------------------------------------------
 # Crossings
@@ -140,16 +154,22 @@ build/crossings/%/status:
 # ----------------------------------------------------------------------------
 # Start-up on kit cells
 # ----------------------------------------------------------------------------
-# Calibration of the macro top with its kit-cell controller at the start-up
-# clock, once a corner, outside CI: one run takes over an hour of one core.
+# The bypass start and the calibration of the macro top with its kit-cell
+# controller at the start-up clock, outside CI: one calibration run takes over
+# an hour of one core.
 STARTUP_CONFIG  := startup/startup.toml
 STARTUP_CORNERS := tt_27C_0v80 ss_0C_0v80 ff_70C_0v80 sf_0C_0v80 fs_70C_0v80
 startup_command  = signoff sim $(STARTUP_CONFIG) startup_calibration --corner $(1) --samples 0 -j 1 \
                    --out build/startup/$(1)/run
 
-startup: build
+startup: startup-bypass
 	$(MAKE) -j 2 $(STARTUP_CORNERS:%=build/startup/%/status)
 	grep -h "startup_calibration_errors" build/startup/*/console.log
+
+# the bypass start at every corner, JOBS runs at a time (85 CPU minutes in its
+# first runs)
+startup-bypass: build
+	signoff sim $(STARTUP_CONFIG) startup_bypass -j $(JOBS) --out build/startup/bypass
 
 build/startup/%/status:
 	mkdir -p $(@D)

@@ -173,10 +173,12 @@ about 6300 transistors in all, with a 20 ns step limit over 33 us. In its
 first runs, made one corner each with ``signoff sim`` and five runs at once,
 it took 11.0 CPU minutes at ff_70C_0v80, 11.6 at fs_70C_0v80, 14.6 at
 tt_27C_0v80, 20.3 at sf_0C_0v80 and 27.8 at ss_0C_0v80, and each run held
-4.4 GB. Its five runs add about 85 CPU minutes to CI, and its row comes first among the project's own rows, so
-that the runs start while the pattern runs are going and not beside the
-whole-macro standby runs at the end of the queue. The bench allows 45
-minutes a run.
+4.4 GB. Those runs were made on the machine of section 6, where one run
+each at tt_27C_1v00, ff_70C_1v00, ss_0C_1v00, ss_70C_0v80 and ff_0C_0v80
+also took 12.6, 12.0, 17.5, 17.3 and 13.9 CPU minutes (``time``, four or
+five simulations at once). Its five runs take about 85 CPU minutes, and
+its row stands in ``startup/startup.toml``, outside CI (section 6). The
+bench allows 45 minutes a run.
 
 A calibration on the same rig (startup_calibration, outside CI) runs 116
 start-up edges. A first deck of that rig ran 12 edges of a 1 MHz clock in
@@ -186,9 +188,10 @@ calibration takes over an hour of one core.
 5. A run on a slower machine
 ============================
 
-A closing run of the present revision (``bash .ci/run`` on a clean clone of
-7406d5d, empty HOME, five simulations at once) had not ended when this
-record was written. Its five nominal pattern runs printed the figures of the
+A closing run of 7406d5d (``bash .ci/run`` on a clean clone, empty HOME,
+five simulations at once) was stopped unfinished, and CI's own run of the
+following revision ended at its 120 minutes inside ``signoff run``. The
+closing run's five nominal pattern runs printed the figures of the
 record's run to the last digit shown (splits 49.1, 35.3, 69.9, 55.2 and
 73.6 mV, read access 58.8 ns, codes 1 and 3) and took 50.7 (tt), 57.4 (ss),
 43.3 (ff), 53.8 (sf) and 49.0 (fs) minutes of ngspice analysis time, against
@@ -197,3 +200,120 @@ record's run to the last digit shown (splits 49.1, 35.3, 69.9, 55.2 and
 120 minutes and the pattern run at ss_0C_0v80 comes within 3 minutes of its
 bench's 60. The supply run, 18.8 minutes in the record's run and with no
 limit of its own, reached signoff's 30-minute time-out and gave no figure.
+
+6. CI on the present machine
+============================
+
+The machine that runs CI now is slower than the one of the record's run.
+``signoff sim signoff/sunretainsram.toml hold --corner sf_0C_0v80`` took
+11.5 minutes of wall and CPU time (``time``) with one other simulation
+running, against 6.5 minutes in the record's run with five at once, and a
+pattern run at tt_27C_0v80 by ``signoff sim`` took 55.2 minutes of
+ngspice analysis time with up to four others running (0 errors, code 1,
+split 49.1 mV, as in the record's run), against 23.3 to 29.5 for the
+record's nominal pattern runs. The benches therefore take about 1.8 to 2.2
+times the CPU time of the tables above.
+
+signoff starts the runs in the order of the rows, the specification's rows
+first: the cell margins, the five nominal pattern runs, the two mismatch
+samples, then the full array, standby, supply and the pattern at 0.7 V.
+With five runs at once the full-array run starts when the third nominal
+pattern run ends. At the record's speed that is about 5 + 26 + 48, or 80
+minutes, and CI's whole run took 87.5 minutes. At 1.8 to 2.2 times the
+record's time it is about 145 to 170 minutes, past CI's 120 minutes
+whatever the project's own rows add, and the specification's rows alone,
+305 CPU minutes in the record's run, fill five cores for 110 to 135
+minutes. CI can therefore not end in time on this machine with the present
+pattern and full-array benches; section 7 gives the closing run of this
+revision.
+
+CI now runs the specification's rows and the own rows whose runs are
+short (cell_restore, which shares the cell-margin runs, the column_read
+rows and standby_leakage_fs). The other own rows moved outside CI, to
+``characterise/characterise.toml`` (``make characterise``) and
+``startup/startup.toml`` (``make startup``). Their benches took the CPU
+time below in the record's run, and startup_bypass in its first runs on
+the present machine (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Bench
+     - CPU minutes
+     - Rows, now outside CI
+   * - startup_bypass
+     - 85.3
+     - startup_bypass_errors
+   * - sense_offset
+     - 27.5
+     - sense_offset, sense_resolve
+   * - write_path
+     - 25.9
+     - write_pulse_nested, write_errors, write_errors_mismatch,
+       write_wordline_end
+   * - read_path
+     - 19.6
+     - read_split_code0, read_split_step, read_decide_code7,
+       read_split_code1, read_floor_code1, idle_rwl, read_path_errors
+   * - standby_high
+     - 14.4
+     - standby_pins_high
+   * - hold
+     - 12.7
+     - hold_errors
+   * - setup
+     - 10.0
+     - setup_errors
+
+That leaves about 308 CPU minutes at the record's speed in CI, against its
+budget of 160, which is still not met, and three runs over the 30-minute
+bound (the full array and the two mismatch samples). Each bench's time
+limit stands above its longest run at 2.2 times the record's time: pattern
+75 minutes (ss_0C_0v80, 29.5 in the record's run), full_array 120 (48.0),
+and supply 45 (18.8; its run reached signoff's default 30 minutes in the
+run of section 5).
+
+The solver settings tried on this machine to shorten a run are listed
+below, each on a copy of a deck that ``signoff sim`` wrote, run by hand
+with signoff's start-up file, with up to five simulations at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Setting, deck
+     - Analysis time
+     - Result
+   * - ``bypass=1`` (device bypass), hold at sf_0C_0v80
+     - 629 s against 673 s
+     - 7 % less; not taken
+   * - ``abstol=1e-10``, 16-read sense deck at sf_0C_0v80, code 4
+     - 467 s against 463 s
+     - no change; same decisions
+   * - ``vntol=1e-5``, same deck
+     - 414 s against 463 s
+     - 11 % less, all of it in the operating point; not taken
+   * - ``method=gear``, same deck
+     - 595 s against 463 s
+     - 38 % more transient time (991 rejected time points against 525)
+
+The 16-read deck spent 136 of its 463 seconds in the operating point,
+although that took 561 of its 12875 Newton iterations: a deck with
+``.ic`` and no ``uic`` has ngspice zero each held node's matrix row by a
+search over every node at every iteration of the operating point. The
+decks with cells set by ``.ic`` and no ``uic`` (setup, hold, read_path,
+startup_bypass and the 16-read decks) pay that; the pattern and full-array
+decks set no node and do not. A transient point of that deck took 6.2
+Newton iterations on average (12314 over 1983 accepted points), and
+device evaluation took about 77 % of the time (load time 252 of 327
+seconds), so the time of a run follows its transistor count and its
+accepted time points; the pattern and full-array benches hold 3517 and
+5767 transistors over 175 cycles of 200 ns.
+
+7. Closing run of this revision
+===============================
+
+``bash .ci/run`` on a clean clone of this revision, empty HOME, five
+simulations at once, was started with no other simulation on the machine;
+it had not ended when this record was written.

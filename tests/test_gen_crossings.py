@@ -117,7 +117,9 @@ def test_run_name_without_corner_fails(tmp_path):
 # ----------------------------------------------------------------------------
 def test_crossings_take_the_sign_off_whole():
     crossings = tomllib.loads((ROOT / "crossings" / "crossings.toml").read_text())
-    assert crossings["include"] == "signoff/sunretainsram.toml"
+    assert crossings["include"] == "characterise/characterise.toml"
+    characterise = tomllib.loads((ROOT / "characterise" / "characterise.toml").read_text())
+    assert characterise["include"] == "signoff/sunretainsram.toml"
     assert set(crossings) == {"include", "corner"}
     names = [corner["name"] for corner in crossings["corner"]]
     assert len(names) == len(set(names)) == 9

@@ -37,5 +37,5 @@ RTL's sequence is unchanged. Calibration and the bypass run on a start-up
 clock of 4 us period (250 kHz) until ready, and the user port at 5 MHz after
 it. The startup_bypass bench holds the macro top with its kit-cell
 controller to a bypass start at the start-up clock and to user accesses at
-5 MHz at every corner, and ``startup/startup.toml`` runs calibration on the
-same rig outside CI.
+5 MHz at every corner, and a calibration bench runs on the same rig; both
+rows stand in ``startup/startup.toml``, outside CI, for CI's CPU budget.

@@ -80,6 +80,11 @@ array with the extracted cell, controller as kit cells). The controller netlist 
 closing run (its clock buffers are described below), so the supply and standby figures below are
 those of the netlist before.
 
+CI judges cell_restore, column_read_errors, column_latch_errors and standby_leakage_fs. The other
+rows of this table stand in `characterise/characterise.toml` (`make characterise`) and
+`startup/startup.toml` (`make startup`), outside CI, because their runs do not fit CI's CPU
+budget beside the specification's rows (CPU record, section 6); the pending list names them.
+
 | Row | Limit | Figure | Corner | Bench | Status |
 |-----|-------|--------|--------|-------|--------|
 | cell_restore | <= 100 ns | 74.1 ns, worst of 30 samples, extracted cell | sf_0C_0v80 | cell_margins | met |
@@ -94,7 +99,7 @@ those of the netlist before.
 | read_path_errors | 0 | 0 | all five | read_path | met |
 | write_pulse_nested | >= 1 | 1 | all five | write_path | met |
 | write_errors | 0 | 0 | all five | write_path | met |
-| write_errors_mismatch | 0 | 0 in every sample | ss_0C_0v80, fs_70C_0v80, 10 samples each | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample, 10 samples each (the row now draws 30, not run yet) | ss_0C_0v80, fs_70C_0v80 | write_path | met |
 | write_wordline_end | <= 200 ns | 102.7 to 121.9 ns (sf) | all five | write_path | met |
 | sense_offset, sigma | <= 8 mV | 5.37 to 5.94 mV (ff) | all five, 30 samples each | sense_offset | met |
 | sense_resolve, every sample | <= 6 ns | 1.64 to 4.95 ns (ss) | all five, 30 samples each | sense_offset | met |
@@ -102,7 +107,7 @@ those of the netlist before.
 | hold_errors | 0 | 0 at 14.2 ns (sf) and 16.1 ns (ff) address hold, 26.2 and 28.1 ns din hold, at the pins | sf_0C_0v80, ff_70C_0v80 | hold | met |
 | standby_pins_high | <= 1.5 uA | 1.310 uA (ff), 2.077 uA (fs) | ff_70C_0v80, fs_70C_0v80 | standby_high | not met |
 | standby_leakage_fs | <= 1.5 uA | 1.741 uA | fs_70C_0v80 | standby | not met |
-| startup_bypass_errors | 0 | 0 at every corner, ready on the fourth start-up edge | all five | startup_bypass | met |
+| startup_bypass_errors | 0 | 0 at every corner, ready on the fourth start-up edge; also 0 at tt_27C_1v00, ss_0C_1v00, ff_70C_1v00, ss_70C_0v80 and ff_0C_0v80 (one `signoff sim startup/startup.toml` run each) | all five | startup_bypass | met |
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. It runs the controller's RTL in co-simulation, and calibration
@@ -341,7 +346,7 @@ Two commands set everything up and run it on a fresh machine of this project's k
 kit under `$PDK_ROOT`:
 
     make        # build everything, then read the far row at every code at tt (about 5 minutes)
-    make test   # pytest, then signoff run on every configuration in signoff/ (this is CI, about 2 hours on 8 cores)
+    make test   # pytest, then signoff run on every configuration in signoff/ (this is CI; CPU record, section 6)
 
 `bash .ci/run` installs the packages that the tests use and then runs `make test`.
 
@@ -359,9 +364,16 @@ sense decisions of 16 reads at the pattern's solver setting with a 1 ns step lim
 prints its figures, and `make generate` rewrites the generated netlists and stimulus from their
 scripts.
 
-`make startup` runs the calibration start of the macro top with its kit-cell controller
-(`startup/startup.toml`) once at each of the five corners, outside CI, two runs at a time, since
-one run takes over an hour (12 edges of a 1 MHz clock on the same rig took 7 minutes at tt); no record of it exists yet (pending list).
+`make characterise` runs the benches of the own block rows that CI leaves out (read path, write
+path, sense amp, setup, hold and standby with the pins high) at their rows' corners and samples
+with `characterise/characterise.toml`, which takes the sign-off configuration whole and adds those
+rows; `make sim` runs its benches with the same configuration.
+
+`make startup` runs the bypass start of the macro top with its kit-cell controller at every corner
+(`make startup-bypass`), and then the calibration start (`startup/startup.toml`) once at each of
+the five corners, outside CI, two runs at a time, since one run takes over an hour (12 edges of a
+1 MHz clock on the same rig took 7 minutes at tt); no record of the calibration start exists yet
+(pending list).
 
 `make crossings` runs each block's shortest bench once, outside CI, at the corners where the
 ranges cross (the five process corners at 1.0 V, slow and hot and fast and cold at 0.8 V, and
