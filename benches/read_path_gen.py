@@ -45,14 +45,14 @@ def sample_time(code, t):
     return t + PERIOD / 2 - CAPTURE_BEFORE
 
 
-def cycles():
+def cycles(codes=CODES):
     """Reads of the neighbour then the far row, each pair at one code."""
     out = []
-    for code in CODES:
+    for code in codes:
         out += [(NEIGHBOUR, code), (FAR_ROW, code)]
     # one more read, so that both sense amp outputs of the last far-row
     # read have a falling edge to measure
-    return out + [(NEIGHBOUR, CODES[-1])]
+    return out + [(NEIGHBOUR, codes[-1])]
 
 
 def edges_of(sequence):
@@ -141,7 +141,7 @@ def stimulus(sequence, edges):
     return lines
 
 
-def measures(sequence, edges):
+def measures(sequence, edges, codes=CODES):
     lines = ["* measures"]
     errors = []
     for index, ((row, code), t) in enumerate(zip(sequence, edges)):
@@ -226,9 +226,10 @@ def measures(sequence, edges):
             lines.append(".meas tran stage_sense_ns param='1e9*(tdecide - tsae_k1)'")
             lines.append(".meas tran stage_dout_ns param='1e9*(tqlast - tdecide)'")
             lines.append(".meas tran access_ns param='1e9*(tqlast - ta)'")
-    steps = [f"(split_mv_k{code + 1} - split_mv_k{code})" for code in list(CODES)[:-1]]
-    lines += chain("step_least", steps, "min")
-    lines.append(".meas tran step_mv param='step_least'")
+    steps = [f"(split_mv_k{code + 1} - split_mv_k{code})" for code in list(codes)[:-1]]
+    if steps:
+        lines += chain("step_least", steps, "min")
+        lines.append(".meas tran step_mv param='step_least'")
     lines += chain("errors_sum", errors, "+")
     lines.append(".meas tran read_errors param='errors_sum'")
     return lines
@@ -236,10 +237,10 @@ def measures(sequence, edges):
 
 
 
-def deck():
-    sequence = cycles()
+def deck(codes=CODES):
+    sequence = cycles(codes)
     edges, end = edges_of(sequence)
-    lines = header() + circuit() + stimulus(sequence, edges) + measures(sequence, edges)
+    lines = header() + circuit() + stimulus(sequence, edges) + measures(sequence, edges, codes)
     saved = ["clk", "a0", "xcore.rde", "xcore.x", "xcore.sae", f"xcore.rwl{FAR_ROW}", f"xcore.rwl{NEIGHBOUR - 1}",
              f"xcore.s_b{FAR_COLUMN}", f"xcore.r_b{FAR_COLUMN}", f"xcore.xrow{FAR_ROW}.sel"]
     saved += [f"dout{i}" for i in range(COLUMNS)]

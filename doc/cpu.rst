@@ -266,6 +266,8 @@ the present machine (section 4).
      - 10.0
      - setup_errors
 
+The model bench, new in CI with this revision, took 2.5 CPU minutes at
+tt_27C_0v80 on this machine (three ngspice runs one after the other).
 That leaves about 308 CPU minutes at the record's speed in CI, against its
 budget of 160, which is still not met, and three runs over the 30-minute
 bound (the full array and the two mismatch samples). Each bench's time

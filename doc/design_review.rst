@@ -246,7 +246,9 @@ extracted bitcell.
        reltol 3e-3 stepped across the sense decision and latched sense amps
        against their split, so the pattern bench runs at reltol 1e-3 (design
        failure note on the pattern time step), and the budget is not met.
-     - the CPU record of the CI run
+       The own block rows now run outside CI; on the present machine the
+       specification's rows alone exceed CI's 120 minutes.
+     - the CPU record of the CI run (sections 1 and 6)
    * - F10
      - The 0.42/0.15 read device spread the split over a decade.
      - blocks bitline_split with mismatch
