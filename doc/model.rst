@@ -23,7 +23,8 @@ listed cells, the bitcell extracted:
   enable driver (read_timing, with 60 um of pfet gate for what rde drives in
   the other columns and rows), a replica row and delay chain whose x drives
   the cut of a footer under one selected row driver, and the sixteen cells
-  of that row (sram8t_load) reading onto bitlines held at VDD. The charge
+  of that row (sram8t_load) reading onto bitlines held at VDD, with the
+  core's wire estimates on x (5 fF), rde and sae (10 fF each). The charge
   from clk rising to sense enable, over sixteen, gives q_cell at each code,
   and a straight line through the eight gives q_cell0 and q_step;
 - bitline capacitance: one column (sram_column) with sixteen cell loads,
@@ -43,7 +44,7 @@ none.
 =========
 
 ``signoff sim signoff/sunretainsram.toml model --corner tt_27C_0v80``
-(run model6, schematic periphery, extracted cell) gives:
+(run model7, schematic periphery, extracted cell) gives:
 
 .. list-table::
    :header-rows: 1
@@ -54,19 +55,19 @@ none.
    * - c_bl
      - 36.7 fF
    * - q_cell at code 0, 1, 7
-     - 0.764, 1.748, 8.101 fC
+     - 0.943, 1.889, 8.215 fC
    * - q_cell0, q_step (line)
-     - 0.707, 1.053 fC
+     - 0.861, 1.046 fC
    * - model split at code 0, 1, 7
-     - 19.3, 47.9, 220.0 mV
+     - 23.4, 51.9, 222.8 mV
    * - transistor split at code 1, mean of 16 (least)
      - 64.4 mV (63.3)
    * - split_error_pct
-     - 25.6 %, against at most 15
+     - 19.4 %, against at most 15
 
-The row is not met. In the slice, rde crosses VDD/2 1.85 ns before the read
-wordline falls through VDD/2, as in the reference, and sense enable comes
-10.1 ns after rde against 11.0 ns in the reference.
+The row is not met. In the slice, the read wordline falls through VDD/2
+1.93 ns after rde (1.85 ns in the reference), x 5.95 ns after it (6.03 ns)
+and sense enable 10.6 ns after it (11.0 ns).
 
 3. Attempts
 ===========
@@ -87,13 +88,20 @@ same command at tt_27C_0v80.
    one slice, and rde from an ideal 0.5 ns edge: 44.0 mV (31.7 %). rde
    reached the read wordline in 0.97 ns against 1.85 ns in the reference.
 4. As 3 with rde from its own read_timing and the gate load of the other
-   columns and rows: 47.9 mV (25.6 %), with the stage times of the
-   reference within 0.9 ns.
+   columns and rows: 47.9 mV (25.6 %); x then fell 0.4 ns ahead of the
+   reference's.
+5. As 4 with the core's wire estimates on x, rde and sae: 51.9 mV
+   (19.4 %), x within 0.1 ns of the reference.
 
-The model falls short by about 16 mV at code 1, and its code 0 split
-(19 mV) lies below the read path's. The offset looks like charge that the
-reference's cell draws outside the slice's window, or a bitline
-capacitance that the reference does not see; neither has been traced. In
-the reference both bitlines stand about 9 mV above VDD at sense enable
-(the off side at 0.809 V), which the slice, with its bitlines held at VDD,
-cannot show.
+The model falls short by about 12 mV at code 1. Copies of the reference
+and slice decks of attempt 4 with node voltages sampled every 0.5 ns (run
+by hand with the run's header, tt_27C_0v80) show where. The reference's conducting bitline
+falls 46 mV in the 3 ns after the read wordline falls, and the slice's
+cell draws 1.26 fC in the same 3 ns, 34 mV on 36.7 fF. The reference's
+read wordline reaches 0.106 V at its lowest against 0.129 V in the slice,
+with the same sixteen read currents on the row; both then rise to about
+0.25 V as the cut closes. Rde rises through the bitlines' precharge gates
+and lifts both bitlines about 7 mV above VDD before the read in the
+reference. Why the slice's wordline stays higher has not been traced; at
+about 0.2 V of overdrive, 23 mV of wordline is of the order of the current
+that the slice lacks.

@@ -7,14 +7,15 @@ against the transistors.
 
 signoff runs it once a corner, from the repository root, with SIGNOFF_HEADER
 (models, temperature, supply), SIGNOFF_NETLIST (the listed cells, the bitcell
-extracted) and SIGNOFF_DIR (the run folder) set. Three block runs give the
+extracted) and SIGNOFF_DIR (the run folder) set. Two block runs give the
 model its figures:
 
-- cell charge: eight read slices, one a delay code, each a replica row and a
-  delay chain whose x drives the cut of a footer under one selected row
-  driver, with the row's sixteen cells reading onto bitlines held at VDD and
-  the sense enable load of the other columns on sae. The charge that the
-  sixteen cells draw from rde rising to sense enable, over sixteen, gives
+- cell charge: eight read slices, one a delay code, each a read enable
+  driver, a replica row and a delay chain whose x drives the cut of a footer
+  under one selected row driver, with the row's sixteen cells reading onto bitlines held at VDD,
+  the sense enable load of the other columns on sae, the gates that rde
+  drives elsewhere and the core's wire estimates. The charge that the
+  sixteen cells draw from clk rising to sense enable, over sixteen, gives
   q_cell0 and q_step;
 - bitline capacitance: one column with sixteen cell loads, precharge off,
   charged by a 0.2 uA probe for 20 ns.
@@ -113,6 +114,9 @@ def charge_body(vdd):
             f"xrep{code} {rde} rrwl{code} vdd 0 replica_row",
             f"xdel{code} rrwl{code} {rde} {' '.join(bits)} x{code} sae{code} vdd 0 delay_chain",
             f"xsae{code} sae{code} vdd 0 sae_load",
+            f"cwx{code} x{code} 0 5f        $ the core's wire estimates of x, rde and sae",
+            f"cwr{code} {rde} 0 10f",
+            f"cws{code} sae{code} 0 10f",
             f"* code {code}: the far row, selected, under the footer that x cuts",
             f"xfoot{code} foot{code} x{code} {rde} 0 rwl_footer",
             f"xrow{code} 0 0 0 0 clk {rde} foot{code} 0 rwl{code} wwl{code} vdd 0 row_driver",

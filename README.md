@@ -38,8 +38,8 @@ met except those listed here:
 
 - bitline_split is not met: 35.3 mV at ss_0C_0v80 against 40 mV, from the transistor column
   in rows of load cells (pending list).
-- model_split is not met: the read model's split at code 1 lies 25.6 % below the transistors' at
-  tt_27C_0v80 (47.9 against 64.4 mV, model bench, one `signoff sim` run; model note).
+- model_split is not met: the read model's split at code 1 lies 19.4 % below the transistors' at
+  tt_27C_0v80 (51.9 against 64.4 mV, model bench, one `signoff sim` run; model note).
 
 The stretch row low_supply reads every word at 0.7 V (code 1, least split 23.3 mV). Of the
 project's own rows, standby at fs_70C_0v80 is not met in either pin state, and the least step of
@@ -64,7 +64,7 @@ schematic.
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.081 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 7.742 uA | tt_27C_0v80 | supply | met |
-| model_split | <= 15 % | 25.6 % (model 47.9 mV, transistors 64.4 mV at code 1), one `signoff sim` run | tt_27C_0v80 | model | not met |
+| model_split | <= 15 % | 19.4 % (model 51.9 mV, transistors 64.4 mV at code 1), one `signoff sim` run | tt_27C_0v80 | model | not met |
 | low_supply (stretch) | 0 | 0 wrong bits, code 1 | tt_27C_0v80, 0.7 V | pattern | met, printed only |
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
