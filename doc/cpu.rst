@@ -316,6 +316,42 @@ accepted time points; the pattern and full-array benches hold 3517 and
 7. Closing run of this revision
 ===============================
 
-``bash .ci/run`` on a clean clone of this revision, empty HOME, five
-simulations at once, was started with no other simulation on the machine;
-it had not ended when this record was written.
+``bash .ci/run`` on a clean clone of 27ceb52, empty HOME, five simulations
+at once, with no other simulation on the machine, took 136.9 minutes of
+wall time and 558.7 minutes of user CPU time (``time``), past CI's 120
+minutes. Its verdicts were SIGNOFF OPEN for sunretainsram (every failure on
+the pending list: bitline_split, model_split with no bench yet, and
+standby_leakage_fs) and SIGNOFF PASS for sram8t_cell, with the figures of
+the record's run for every row, and supply_current 7.742 uA and
+standby_leakage 1.081 uA with the present controller netlist.
+
+The table gives the ngspice analysis time of the long runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Run
+     - Minutes
+   * - pattern at ff_70C_0v80, fs_70C_0v80, tt_27C_0v80, sf_0C_0v80,
+       ss_0C_0v80
+     - 46.3, 50.8, 52.7, 53.9, 56.9
+   * - pattern mismatch samples 1 and 2 at tt_27C_0v80
+     - 52.0, 53.1
+   * - pattern at 0.7 V, tt_27C_0v80
+     - 48.4
+   * - full_array at tt_27C_0v80
+     - 79.5
+   * - supply at tt_27C_0v80
+     - 29.9
+   * - standby at ff_70C_0v80 and fs_70C_0v80
+     - 2.3, 2.9
+
+The signoff run began about 1.5 minutes after the start. The full-array run
+started 55 minutes in, when the third nominal pattern run ended, and ended
+at 137 minutes; the runs behind it had ended by then. The model bench came
+after this run (2.5 CPU minutes, beside the full array's). For CI to end
+inside 120 minutes on this machine, the nominal pattern runs and the full
+array together must take about 20 minutes less than they do; the
+specification's pattern and full-array rows, which no configuration of the
+project may drop, set that path.

@@ -33,8 +33,8 @@ The figure below shows one access through the macro.
 ## 2. Results
 
 The macro reads on the kit's low-threshold periphery. Its controller starts on a 250 kHz start-up
-clock, and the user port runs at 5 MHz after ready. In the closing sign-off run every locked row is
-met except those listed here:
+clock, and the user port runs at 5 MHz after ready. In the last whole sign-off run every locked row
+is met except those listed here:
 
 - bitline_split is not met: 35.3 mV at ss_0C_0v80 against 40 mV, from the transistor column
   in rows of load cells (pending list).
@@ -45,8 +45,10 @@ The stretch row low_supply reads every word at 0.7 V (code 1, least split 23.3 m
 project's own rows, standby at fs_70C_0v80 is not met in either pin state, and the least step of
 the split from one delay code to the next is 19.9 mV at sf_0C_0v80 against 20 mV.
 
-The table gives every row of the specification with the figure of the closing sign-off run
-(`bash .ci/run` on a clean clone of d9654c4, CPU record). Rows that are not met, or not built,
+The table gives every row of the specification with the figure of the last whole sign-off run
+(`bash .ci/run` on a clean clone of 27ceb52, with the present controller netlist; it took 137
+minutes, past CI's 120, CPU record section 7), except model_split, whose bench came after that run
+and whose figure comes from one `signoff sim` run. Rows that are not met, or not built,
 stand in `signoff/pending` with their reason. In that run every bitcell is the netlist extracted
 from the drawn cell, the array lines carry the extracted capacitance of the cell or of its load,
 and the periphery is the schematic, so signoff reports the macro's rows as met or missed on the
@@ -74,12 +76,13 @@ schematic.
 | flow_hold_slow | >= 0 ns | 1.941 ns | ss_n40C_1v28 Liberty | flow | met |
 | flow_hold_fast | >= 0 ns | 0.111 ns | ff_n40C_1v95 Liberty | flow | met |
 
-The project's own rows are listed below, from the same run, except startup_bypass_errors. That row
-is new since the run, and its figures come from one `signoff sim signoff/sunretainsram.toml
-startup_bypass --corner NAME` run at each corner on the present netlists (schematic core, reduced
-array with the extracted cell, controller as kit cells). The controller netlist changed after the
-closing run (its clock buffers are described below), so the supply and standby figures below are
-those of the netlist before.
+The project's own rows are listed below. cell_restore, the column_read rows and
+standby_leakage_fs come from the same run. The others come from the closing run of d9654c4, before
+they moved outside CI, except startup_bypass_errors, whose figures come from one `signoff sim
+signoff/sunretainsram.toml startup_bypass --corner NAME` run at each corner on the present
+netlists (schematic core, reduced array with the extracted cell, controller as kit cells). The
+controller netlist changed after the d9654c4 run (its clock buffers are described below), so the
+standby_pins_high figures are those of the netlist before.
 
 CI judges cell_restore, column_read_errors, column_latch_errors and standby_leakage_fs. The other
 rows of this table stand in `characterise/characterise.toml` (`make characterise`) and
@@ -164,7 +167,7 @@ The supply and standby benches feed each block group of the core, and the contro
 source of its own, and print each group's current beside the total, named after the group (for
 example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through
 the bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
-gives each group's current in the closing sign-off run on the low-threshold periphery, beside the
+gives each group's current in the last whole sign-off run (27ceb52), beside the
 standard-device macro of the run before it (clean clone of 9361905), against the supply budget of
 7.3 uA (1.45 pC a cycle).
 
