@@ -103,7 +103,7 @@ budget beside the specification's rows (CPU record, section 6); the pending list
 | read_path_errors | 0 | 0 | all five | read_path | met |
 | write_pulse_nested | >= 1 | 1 | all five | write_path | met |
 | write_errors | 0 | 0 | all five | write_path | met |
-| write_errors_mismatch | 0 | 0 in every sample, 10 samples each (the row now draws 30, not run yet) | ss_0C_0v80, fs_70C_0v80 | write_path | met |
+| write_errors_mismatch | 0 | 0 in every sample, 30 samples each (one `signoff sim characterise/characterise.toml write_path` run on the present netlists) | ss_0C_0v80, fs_70C_0v80 | write_path | met |
 | write_wordline_end | <= 200 ns | 102.7 to 121.9 ns (sf) | all five | write_path | met |
 | sense_offset, sigma | <= 8 mV | 5.37 to 5.94 mV (ff) | all five, 30 samples each | sense_offset | met |
 | sense_resolve, every sample | <= 6 ns | 1.64 to 4.95 ns (ss) | all five, 30 samples each | sense_offset | met |
