@@ -266,6 +266,10 @@ the present machine (section 4).
      - 10.0
      - setup_errors
 
+The write_path row on mismatch now draws 30 samples a corner outside CI;
+its run at ss_0C_0v80 and fs_70C_0v80 with ``signoff sim`` (62 runs, five
+at once) took 105.8 minutes of user CPU time on the present machine.
+
 The model bench, new in CI with this revision, took 2.5 CPU minutes at
 tt_27C_0v80 on this machine (three ngspice runs one after the other).
 That leaves about 308 CPU minutes at the record's speed in CI, against its
@@ -346,6 +350,13 @@ The table gives the ngspice analysis time of the long runs.
      - 29.9
    * - standby at ff_70C_0v80 and fs_70C_0v80
      - 2.3, 2.9
+
+By bench, the pattern's eight runs took 414.1 minutes of analysis time,
+full_array 79.5, supply 29.9 and standby 5.2; the cell margins, the column
+read, the controller benches, the flow, the build and pytest took the rest
+of the 558.7 minutes. That is 3.5 times CI's budget of 160 CPU minutes, and
+every pattern run and the full array are over the 30-minute bound, with
+supply just under it.
 
 The signoff run began about 1.5 minutes after the start. The full-array run
 started 55 minutes in, when the third nominal pattern run ended, and ended

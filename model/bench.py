@@ -14,9 +14,9 @@ model its figures:
   driver, a replica row and a delay chain whose x drives the cut of a footer
   under one selected row driver, with the row's sixteen cells reading onto
   bitlines held at VDD, the sense enable load of the other columns on sae,
-  the gates that rde drives elsewhere and the core's wire estimates. The charge that the
-  sixteen cells draw from clk rising to sense enable, over sixteen, gives
-  q_cell0 and q_step;
+  the gates that rde drives elsewhere and the core's wire estimates. The
+  charge that the sixteen cells draw from clk rising to sense enable, over
+  sixteen, gives q_cell0 and q_step;
 - bitline capacitance: one column with sixteen cell loads, precharge off,
   charged by a 0.2 uA probe for 20 ns.
 

@@ -87,7 +87,7 @@ def calibrated_code(blocks, bits, margin=1):
 
 def line_fit(values):
     """Intercept and slope of the straight line through the figures of each
-    code, by least squares: q_x0 and q_step from the charges of the codes."""
+    code, by least squares: q_cell0 and q_step from the charges of the codes."""
     codes = sorted(values)
     if len(codes) < 2:
         raise ValueError("a fit needs the figures of two codes or more")
