@@ -66,7 +66,7 @@ schematic.
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.081 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 7.742 uA | tt_27C_0v80 | supply | met |
-| model_split | <= 15 % | 19.4 % (model 51.9 mV, transistors 64.4 mV at code 1), one `signoff sim` run | tt_27C_0v80 | model | not met |
+| model_split | <= 15 % | 19.4 %: model 51.9 mV from block runs, transistors 64.4 mV (schematic periphery, extracted cell) at code 1, one `signoff sim` run | tt_27C_0v80 | model | not met |
 | low_supply (stretch) | 0 | 0 wrong bits, code 1 | tt_27C_0v80, 0.7 V | pattern | met, printed only |
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
