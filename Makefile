@@ -187,7 +187,7 @@ SENSE_CONFIG  := benches/sense_step.toml
 SENSE_CORNER  := sf_0C_0v80
 SENSE_CODE    ?= 4
 SENSE_CLOCK   ?=
-SENSE_RUNS    := pattern reference
+SENSE_RUNS    := bypass reference
 SENSE_OUT      = build/sense_step/code$(SENSE_CODE)$(SENSE_CLOCK)
 sense_command  = signoff sim $(SENSE_CONFIG) sense_step_$(1)$(SENSE_CLOCK) --corner $(SENSE_CORNER) \
                  --samples 0 -j 1 --at code=$(SENSE_CODE) --out $(SENSE_OUT)/$(1)
@@ -195,7 +195,7 @@ sense_command  = signoff sim $(SENSE_CONFIG) sense_step_$(1)$(SENSE_CLOCK) --cor
 sense-step: build
 	rm -rf $(SENSE_OUT)
 	$(MAKE) -j 2 $(SENSE_RUNS:%=$(SENSE_OUT)/%.done)
-	$(PYTHON) benches/sense_step_compare.py --code $(SENSE_CODE) $(SENSE_OUT)/pattern $(SENSE_OUT)/reference
+	$(PYTHON) benches/sense_step_compare.py --code $(SENSE_CODE) $(SENSE_OUT)/bypass $(SENSE_OUT)/reference
 
 # signoff empties its --out folder, so the log and time sit beside it
 $(SENSE_OUT)/%.done:

@@ -11,9 +11,10 @@ Calibration runs at the 5 MHz user clock. rst_n is held low across two clk edges
 the controller's flops are reset asynchronously and its reset must meet a
 clock edge in a zero-delay simulation too. The controller raises ready on the
 111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
-steps, four probes and the verifying read of 18 steps each, and the done step). The user
-accesses then run at 5 MHz with the address and data one setup time ahead of
-each edge.
+steps, four probes and the verifying read of 18 steps each, and the done step). The
+scoreboard counts the verifying read, the checkerboard at the calibrated code, and
+the split is measured in it too. The user accesses then run at 5 MHz with the
+address and data one setup time ahead of each edge.
 """
 
 from dataclasses import dataclass
@@ -32,14 +33,27 @@ RESET_EDGES = 2           # rst_n is low across two clk edges, as the datasheet 
 RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * CAL_PERIOD
 READY_EDGE = 111          # edges after the reset release, counted from 1
 CAL_EDGES = RESET_EDGES + READY_EDGE + 1
+# The verifying read fires word 0 on this clk edge after the reset release,
+# counted from 1, and word k k edges later (after the two synchroniser edges,
+# the start, the 17 write steps and the four probes).
+VERIFY_EDGE = 93
 IDLE_AFTER = 1            # the scoreboard checks the last read on this edge
 TIME_STEP = 10e-9
 MAX_STEP = 100e-9
 
-# Relative tolerance of the pattern run, tighter than the sign-off's 3e-3.
-# At 3e-3 and trtol 3 the solver crossed SAE rising in one 8.5 ns step, and
-# sense amps with an 80 mV split latched the wrong way (38 wrong bits at tt).
-RELTOL = 1e-3
+# Solver setting of the pattern and full-array runs. The relative tolerance
+# is tighter than the sign-off's 3e-3: at 3e-3 and trtol 3 the solver once
+# crossed SAE rising in one 8.5 ns step, and sense amps with an 80 mV split
+# latched the wrong way (38 wrong bits at tt); at 2e-3 and 3e-3 the 16-read
+# sense-step deck at sf_0C_0v80 puts the least split 3 to 8 mV off the 1 ns
+# step limit's. Device bypass (a device whose terminal voltages moved less
+# than the tolerances keeps its last evaluation) gave that deck the step
+# limit's decisions and its least split within 0.1 mV at codes 2 and 4, in
+# 13310 Newton iterations and 282 s against 14156 and 388 s without it
+# (sense step record).
+# At the sign-off's reltol, bypass let the sense-step deck latch 6 wrong
+# bits at code 2, so the full array, which measures no split, keeps 1e-3 too.
+OPTIONS = "reltol=1e-3 bypass=1"
 
 HERE = Path(__file__).resolve().parent
 
@@ -62,16 +76,29 @@ def read(addr, access=False):
     return Command(1, 0, addr, 0, access)
 
 
-def user_commands():
-    """The accesses after calibration, one a cycle."""
+def user_commands(full=False):
+    """The accesses after calibration, one a cycle.
+
+    The reduced array's user port reads the checkerboard with the address
+    changing one setup time ahead of every edge, writes the inverse and
+    reads each word back in the next cycle, writes mixed words to the far row
+    with next-cycle reads, and ends with a second access read. The full
+    array's row asks for the checkerboard and its inverse only: there the
+    verifying read gives the checkerboard at the calibrated code, and the
+    user port writes the inverse and then reads it with the address changing
+    ahead of every edge."""
+    inverse = [write(word, checkerboard(word) ^ 0xFFFF) for word in range(WORDS)]
+    if full:
+        return inverse + [read(word) for word in range(WORDS)] + [Command()] * IDLE_AFTER
+
     commands = []
 
     # checkerboard; 14 then 15 flips every bit of dout
     commands += [read(word, access=(word == FAR_ROW)) for word in range(WORDS)]
 
     # inverse, each word read back in the cycle after its write
-    for word in range(WORDS):
-        commands += [write(word, checkerboard(word) ^ 0xFFFF), read(word)]
+    for command in inverse:
+        commands += [command, read(command.addr)]
 
     # mixed words on the far row, next-cycle reads
     for data in (0xFFFF, 0x0000, 0x00FF, 0xFF00):
@@ -101,6 +128,12 @@ def dout_seen(word, stored, full):
 # ----------------------------------------------------------------------------
 # Time line
 # ----------------------------------------------------------------------------
+def verify_edges(cal):
+    """clk edges on which the controller reads words 0 to 15 to verify its code."""
+    first = RESET_EDGES + VERIFY_EDGE - 1
+    return cal[first:first + WORDS]
+
+
 def edge_times(user_count):
     """Rising clk edges: calibration, then the user cycles, both at 5 MHz."""
     cal = [FIRST_EDGE + k * CAL_PERIOD for k in range(CAL_EDGES)]
@@ -123,9 +156,35 @@ def level_points(values, times, setup=SETUP):
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
-def measures(commands, user, full):
+def split_lines(tag, t, word, stored, full):
+    """Column splits at SAE rising of a read fired at t, and their names."""
+    lines, names = [], []
+    lines.append(f".meas tran tsae_{tag} when v(xcore.sae)={{vdd/2}} rise=1 td={t * 1e9:.3f}n")
+    for column in real_columns(word, full):
+        bit = (stored >> column) & 1
+        sign = 1 if bit else -1
+        # rbl above rblb reads a one; a reversed split is negative
+        # ngspice allows few par() calls, so each line is found on its own
+        for line in ("rbl", "rblb"):
+            lines.append(f".meas tran {line}_{tag}_{column} find v(xcore.{line}{column}) "
+                         f"when v(xcore.sae)={{vdd/2}} rise=1 td={t * 1e9:.3f}n")
+        lines.append(f".meas tran s_{tag}_{column} param='tsae_{tag} < {(t + USER_PERIOD / 2) * 1e9:.3f}n "
+                     f"? {sign}*(rbl_{tag}_{column} - rblb_{tag}_{column}) : 0'")
+        names.append(f"s_{tag}_{column}")
+    return lines, names
+
+
+def measures(commands, user, full, verify=()):
+    """Measures of the verifying reads (fired at the times in verify, words 0
+    to 15 holding the checkerboard) and of the user reads."""
     lines, splits, reads, last_read = [], [], 0, None
     shadow = {word: checkerboard(word) for word in range(WORDS)}
+
+    for word, t in enumerate(verify):
+        found, names = split_lines(f"v{word}", t, word, checkerboard(word), full)
+        lines += found
+        splits += names
+        reads += 1
 
     for index, (command, t) in enumerate(zip(commands, user)):
         if command.ce and command.we:
@@ -135,18 +194,9 @@ def measures(commands, user, full):
         if command.access and index == 0:
             raise ValueError("an access read needs a read before it")
         tag = f"r{index}"
-        lines.append(f".meas tran tsae_{tag} when v(xcore.sae)={{vdd/2}} rise=1 td={t * 1e9:.3f}n")
-        for column in real_columns(command.addr, full):
-            bit = (shadow[command.addr] >> column) & 1
-            sign = 1 if bit else -1
-            # rbl above rblb reads a one; a reversed split is negative
-            # ngspice allows few par() calls, so each line is found on its own
-            for line in ("rbl", "rblb"):
-                lines.append(f".meas tran {line}_{tag}_{column} find v(xcore.{line}{column}) "
-                             f"when v(xcore.sae)={{vdd/2}} rise=1 td={t * 1e9:.3f}n")
-            lines.append(f".meas tran s_{tag}_{column} param='tsae_{tag} < {(t + USER_PERIOD / 2) * 1e9:.3f}n "
-                         f"? {sign}*(rbl_{tag}_{column} - rblb_{tag}_{column}) : 0'")
-            splits.append(f"s_{tag}_{column}")
+        found, names = split_lines(tag, t, command.addr, shadow[command.addr], full)
+        lines += found
+        splits += names
 
         if command.access:
             previous = commands[index - 1]
@@ -206,7 +256,7 @@ def footer(end, reads):
 
 
 def stimulus(full):
-    commands = user_commands()
+    commands = user_commands(full)
     cal, user = edge_times(len(commands))
     end = user[-1] + USER_PERIOD
 
@@ -226,13 +276,13 @@ def stimulus(full):
                          level_points([c.din >> bit & 1 for c in commands], user, DATA_SETUP)))
 
     lines.append("* measures")
-    found, reads = measures(commands, user, full)
+    found, reads = measures(commands, user, full, verify_edges(cal))
     if not full:
         lines += found
     lines += footer(end, reads)
 
     lines.append("* run")
-    lines.append(f".option reltol={RELTOL:g}")
+    lines.append(f".option {OPTIONS}")
     lines.append(f".tran {TIME_STEP * 1e9:g}n {end * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n")
     return name, "\n".join(lines) + "\n"
 

@@ -16,7 +16,7 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from stimulus import EDGE, RULE, chain, checkerboard, checkerboard_ic, pwl
+from stimulus import EDGE, RULE, chain, checkerboard, checkerboard_ic, pwl, step_probes
 
 HERE = Path(__file__).resolve().parent
 COLUMNS = 16
@@ -41,12 +41,14 @@ class Setting:
     options: str
     max_step: float = 100e-9
     window_step: float = 0.0    # spacing of forced time points while clk is high
+    probe: bool = False         # step control on the sense amps' own nodes
 
 
 PATTERN = "reltol=1e-3 trtol=3"
 SIGNOFF = "reltol=3e-3 trtol=3"
 SETTINGS = {
-    "pattern":         Setting("the pattern bench's solver setting", PATTERN),
+    "pattern":         Setting("reltol 1e-3 and trtol 3, the pattern bench's setting before device bypass",
+                               PATTERN),
     "reference":       Setting("a 1 ns step limit", PATTERN, 1e-9),
     "window":          Setting("time points every 1 ns while clk is high", PATTERN, window_step=1e-9),
     "window2":         Setting("time points every 2 ns while clk is high", PATTERN, window_step=2e-9),
@@ -60,6 +62,17 @@ SETTINGS = {
                                window_step=2e-9),
     "reltol3_trtol1":  Setting("the sign-off's reltol and trtol 1", "reltol=3e-3 trtol=1"),
     "reltol3_chgtol":  Setting("the sign-off's reltol and chgtol 1e-15", SIGNOFF + " chgtol=1e-15"),
+    "reltol3_probe":   Setting("the sign-off's reltol and step control at the sense decisions", SIGNOFF,
+                               probe=True),
+    "reltol2_probe":   Setting("reltol 2e-3 and step control at the sense decisions", "reltol=2e-3 trtol=3",
+                               probe=True),
+    "bypass":          Setting("the pattern bench's setting, reltol 1e-3, trtol 3 and device bypass",
+                               PATTERN + " bypass=1"),
+    "reltol3_bypass":  Setting("the sign-off's reltol with device bypass", SIGNOFF + " bypass=1"),
+    "reltol3_chgtol13_probe": Setting("the sign-off's reltol, chgtol 1e-13 and step control at the sense "
+                                      "decisions", SIGNOFF + " chgtol=1e-13", probe=True),
+    "reltol3_trtol7_probe": Setting("the sign-off's reltol, trtol 7 and step control at the sense decisions",
+                                    "reltol=3e-3 trtol=7", probe=True),
 }
 
 
@@ -153,6 +166,8 @@ def stimulus(sequence, times, setting, period=PERIOD):
                   "* from clk rising to clk falling, where every sense decision lies,",
                   "* and leaves the clk low time alone.",
                   f"vstep step_bound 0 pwl({window_points(times, setting, period)})"]
+    if setting.probe:
+        lines += [""] + step_probes()
     return lines
 
 
@@ -235,7 +250,7 @@ def deck(name, setting, code=CODE, period=PERIOD):
 # Every setting at 5 MHz, and the pattern bench's own clock for the settings
 # that show whether the present calibration reads are caught.
 DECKS = {f"sense_step_{key}.sp": (key, PERIOD) for key in SETTINGS}
-CAL_SETTINGS = ("pattern", "reference", "reltol3", "trtol7")
+CAL_SETTINGS = ("pattern", "reference", "reltol3", "trtol7", "bypass")
 DECKS.update({f"sense_step_{key}_cal.sp": (key, CAL_PERIOD) for key in CAL_SETTINGS})
 
 

@@ -89,3 +89,32 @@ def checkerboard_ic(rows, columns, far_row, far_column, prefix=""):
                 cell = f"{prefix}xcore.xarray.xcell_{row}_{column}"
                 ic.append(f"v({cell}.q)={{vdd*{int(bit)}}} v({cell}.qb)={{vdd*{int(not bit)}}}")
     return [".ic " + " ".join(ic[start:start + 4]) for start in range(0, len(ic), 4)]
+
+
+# Step probes, tried in the sense-step decks only (sense step record,
+# section 5). ngspice bounds a step by the local error of each charge, with
+# an absolute floor of chgtol (1e-14 C), and a sense amp node of about 15 fF
+# at 0.8 V holds less than that, so no node of the sense amp bounds the step
+# through its regeneration. Each probe copies one node's voltage, through an
+# ideal voltage-controlled source that loads nothing, across a capacitor
+# whose charge the error test then holds to reltol: 10 pF on the sense amp
+# nodes, and 1 pF on each column's read bitline split, whose charge passes
+# chgtol above about 10 mV. In those decks the probes neither kept the
+# decisions at trtol 7 nor held the least split at reltol 2e-3 or 3e-3, so
+# no sign-off bench uses them.
+SENSE_PROBE_FARAD = 10e-12
+SPLIT_PROBE_FARAD = 1e-12
+SENSE_PROBE_NODES = ("s_b", "r_b", "xsense.xs", "xsense.xr")
+
+
+def step_probes(columns=16, core="xcore"):
+    """Lines of the probes on every column's sense amp and bitline split."""
+    lines = ["* step control at the sense decisions (benches/stimulus.py says why)"]
+    for column in range(columns):
+        for number, node in enumerate(SENSE_PROBE_NODES):
+            net = f"{core}.{node}{column}" if number < 2 else f"{core}.xcol{column}.{node}"
+            lines.append(f"eprobe_{column}_{number} probe_{column}_{number} 0 {net} 0 1")
+            lines.append(f"cprobe_{column}_{number} probe_{column}_{number} 0 {SENSE_PROBE_FARAD:g}")
+        lines.append(f"esplit_{column} split_{column} 0 {core}.rbl{column} {core}.rblb{column} 1")
+        lines.append(f"csplit_{column} split_{column} 0 {SPLIT_PROBE_FARAD:g}")
+    return lines

@@ -18,10 +18,9 @@ controller, and the runs that compare solver settings on it. Every figure
 comes from ngspice on the extracted bitcell (the sign-off configuration
 gives sram8t_cell its layout, built by ``make build``), the extracted cell
 load in the other 225 places of the reduced array, and the schematic
-periphery. The runs below were made on the standard-threshold periphery,
-before the read path moved to the kit's low-threshold devices and
-calibration to 5 MHz. They have not been repeated on the present netlists
-at its lowest passing code.
+periphery. The runs of sections 2 to 4 were made on the standard-threshold
+periphery, before the read path moved to the kit's low-threshold devices
+and calibration to 5 MHz; section 5 holds the runs on the present netlists.
 
 1. Testbench
 ============
@@ -350,23 +349,190 @@ co-simulated bench, whose bridges and controller add time points of their
 own, so agreement on this testbench does not clear a setting for the
 pattern bench. It only rules out the settings that fail here.
 
-5. Not done
+5. Present netlists, codes 2 and 4
+==================================
+
+The runs below are on the present netlists (low-threshold read path,
+calibration at 5 MHz), at sf_0C_0v80, where the pattern bench calibrates
+to code 3, so that code 2 is the lowest passing code. Each is one
+``signoff sim benches/sense_step.toml`` run with ``--at code=N``, three to
+five simulations at once, so their CPU times vary with the load by 10 to
+20 %. The settings added for them, each a deck of the generator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Options
+   * - reltol3_probe
+     - reltol=3e-3 trtol=3 and the step probes of ``benches/stimulus.py``:
+       each sense amp's s_b, r_b, xs and xr copied by a voltage-controlled
+       source across 10 pF, and each column's read bitline split across
+       1 pF, so that the local error test holds those waveforms to reltol
+   * - reltol2_probe
+     - as reltol3_probe with reltol=2e-3
+   * - reltol3_trtol7_probe
+     - as reltol3_probe with trtol=7
+   * - reltol3_chgtol13_probe
+     - as reltol3_probe with chgtol=1e-13
+   * - bypass
+     - the pattern setting with device bypass (``bypass=1``): a device
+       whose terminal voltages moved less than the tolerances since its
+       last evaluation keeps that evaluation
+   * - reltol3_bypass
+     - reltol=3e-3 trtol=3 and device bypass
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 18 11 13 12 14
+
+   * - Setting
+     - Code
+     - Against the reference
+     - Wrong dout bits
+     - Least split
+     - Latest SAE
+     - CPU seconds
+   * - reference
+     - 2
+     - (reference)
+     - 0
+     - 54.88 mV
+     - 24.61 ns
+     - 548
+   * - pattern
+     - 2
+     - agrees
+     - 0
+     - 55.02 mV
+     - 24.71 ns
+     - 429
+   * - reltol3
+     - 2
+     - agrees
+     - 0
+     - 50.87 mV
+     - 24.91 ns
+     - 284
+   * - reltol2_probe
+     - 2
+     - agrees
+     - 0
+     - 51.17 mV
+     - 24.25 ns
+     - 414
+   * - reltol3_probe
+     - 2
+     - agrees
+     - 0
+     - 51.98 mV
+     - 25.41 ns
+     - 311
+   * - reltol3_trtol7_probe
+     - 2
+     - 28 of 272 differ
+     - 14
+     - 43.18 mV
+     - 26.41 ns
+     - 251
+   * - reltol3_chgtol13_probe
+     - 2
+     - 69 of 272 differ
+     - 68
+     - 29.26 mV
+     - 24.77 ns
+     - 255
+   * - bypass
+     - 2
+     - agrees
+     - 0
+     - 54.82 mV
+     - 24.47 ns
+     - 280
+   * - reltol3_bypass
+     - 2
+     - 12 of 272 differ
+     - 6
+     - 50.82 mV
+     - 24.87 ns
+     - 216
+   * - reference
+     - 4
+     - (reference)
+     - 0
+     - 90.28 mV
+     - 29.04 ns
+     - 489
+   * - pattern
+     - 4
+     - agrees
+     - 0
+     - 89.97 mV
+     - 29.54 ns
+     - 393
+   * - reltol3
+     - 4
+     - agrees
+     - 0
+     - 98.41 mV
+     - 29.18 ns
+     - 323
+   * - bypass
+     - 4
+     - agrees
+     - 0
+     - 90.36 mV
+     - 29.30 ns
+     - 314
+
+Since the CPU times follow the load, the pattern and bypass decks at code 2
+were rerun by hand side by side, with ``.option acct`` added: 14156 Newton
+iterations (2036 accepted and 561 rejected time points) and 388 seconds of
+analysis time without bypass, 13310 iterations (1983 and 517) and 282
+seconds with it, of which device loading took 238 and 170 seconds. The
+reltol2_probe deck, rerun the same way, took 13339 iterations (1846 and
+574).
+
+On the present netlists the testbench no longer shows the hazard at the
+sign-off's reltol: 3e-3 gives the reference's decisions at both codes. It
+moves the least split, though, by -4.0 mV at code 2 and +8.1 mV at code 4,
+and the probes do not bring it back: at 2e-3 with probes it is 3.7 mV low
+at code 2. Copies of the reltol3 netlist at code 4 run by hand gave 97.1 mV
+with the sense amp probes alone, 94.9 mV with the split probes at 1 or
+10 pF as well, 87.1 mV (SAE 1.6 ns late) with probes on the 16 read
+wordlines too, and 88.9 mV at reltol 2e-3 with the sense amp and split
+probes. Probes on the sense amps, the splits and the read wordlines
+therefore do not hold the split's error, which was not traced further, and
+only reltol 1e-3 keeps it within 0.3 mV. The probes
+do not guard the decisions either: with them, trtol 7 and chgtol 1e-13 both
+latch wrong bits, and at chgtol 1e-13 the least split falls to 29 mV. Device
+bypass keeps reltol 1e-3, gives the reference's decisions and its least
+split within 0.1 mV, and cuts the analysis time by about a quarter, so the
+pattern and full-array benches run with it (CPU record, section 8). With
+the sign-off's reltol, bypass latched 6 wrong bits at code 2, so the full
+array, which measures no split, keeps reltol 1e-3 as well.
+
+6. Not done
 ===========
 
-No candidate was timed on the full pattern deck. The windows in these decks
-follow clk high, which lasts 400 ns in each of the pattern bench's 114
-calibration cycles, so a window there would hold about 46 us of its 104 us
-to steps of about 1 ns, more than any candidate could save. A window for
-that bench must follow the sense decision more closely than clk high does.
-The candidates were not run at other codes or corners.
+None of the candidates of sections 2 to 4 was timed on the full pattern
+deck. The windows in those decks follow clk high, which lasted 400 ns in
+each of the pattern bench's 114 calibration cycles then, so a window there
+would have held about 46 us of its 104 us to steps of about 1 ns, more than
+any candidate could save. The settings of section 5 were run at sf_0C_0v80
+only, at codes 2 and 4; of them only bypass was run on the pattern and
+full-array decks (CPU record, section 8).
 
-6. Rerunning
+7. Rerunning
 ============
 
-``make sense-step SENSE_CODE=N`` runs the pattern and reference settings at
+``make sense-step SENSE_CODE=N`` runs the bypass setting, which is the
+pattern bench's, and the reference setting at
 sf_0C_0v80 and code N, two runs at a time, each with its own folder under
 ``build/sense_step/codeN``, and prints the decisions of both side by side.
-``SENSE_CLOCK=_cal`` runs the 1.25 MHz decks in place of the 5 MHz ones. The
+``SENSE_CLOCK=_cal`` runs the 1.25 MHz decks in place of the 5 MHz ones
+(the bypass deck at 1.25 MHz has not been run). The
 target ends with ``agree`` or ``disagree`` and the count of differing
 decisions, and exits non-zero on a disagreement, a failed run, a missing or
 failed figure or a code other than N. The comparison script takes any two

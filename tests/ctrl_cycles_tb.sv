@@ -11,7 +11,7 @@ module ctrl_cycles_tb;
     logic [3:0]  cal_addr, read_addr;
     logic [15:0] cal_din;
     logic [15:0] memory [16];
-    integer      first_pass, edges = 0, release_edge = -1;
+    integer      first_pass, edges = 0, release_edge = -1, verify_edge = -1;
 
     sunretainsram_ctrl dut (.clk, .rst_n, .cal_bypass(1'b0), .code_in(3'd0), .dout, .ready, .cal_fail,
                             .code, .cal_sel, .cal_ce, .cal_we, .cal_addr, .cal_din);
@@ -29,6 +29,11 @@ module ctrl_cycles_tb;
         end
     end
 
+    // edge after the release on which the verifying read fires its first word
+    always @(posedge clk)
+        if (verify_edge < 0 && dut.state == dut.VERIFY && cal_ce && !cal_we)
+            verify_edge = edges + 1 - release_edge;
+
     initial begin
         if (!$value$plusargs("first_pass=%d", first_pass))
             first_pass = 1;
@@ -38,6 +43,7 @@ module ctrl_cycles_tb;
         $display("ready_edge = %0d", edges - release_edge);
         $display("code = %0d", code);
         $display("cal_fail = %0d", cal_fail);
+        $display("verify_edge = %0d", verify_edge);
         $finish;
     end
 endmodule

@@ -34,3 +34,8 @@ def test_code_is_first_pass_plus_one(simulation, first_pass, code, fail):
 def test_ready_edge_matches_the_pattern_bench(simulation):
     for first_pass in (0, 5, 8):
         assert calibrate(simulation, first_pass)["ready_edge"] == pattern_gen.READY_EDGE
+
+
+def test_verify_edge_matches_the_pattern_bench(simulation):
+    for first_pass in (0, 5, 8):
+        assert calibrate(simulation, first_pass)["verify_edge"] == pattern_gen.VERIFY_EDGE

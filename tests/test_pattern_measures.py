@@ -139,12 +139,42 @@ def shadow_reads(commands):
     return reads
 
 
-def test_user_sequence_reads_checkerboard_and_inverse_of_every_word():
-    reads = shadow_reads(pattern_gen.user_commands())
+@pytest.mark.parametrize("full", [False, True])
+def test_user_sequence_reads_inverse_of_every_word_and_checkerboard_on_the_reduced_array(full):
+    reads = shadow_reads(pattern_gen.user_commands(full))
     for word in range(pattern_gen.WORDS):
         seen = [stored for _, address, stored in reads if address == word]
-        assert pattern_gen.checkerboard(word) in seen, word
         assert pattern_gen.checkerboard(word) ^ 0xFFFF in seen, word
+        if not full:
+            assert pattern_gen.checkerboard(word) in seen, word
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_every_word_is_read_once_with_the_address_changing(full):
+    commands = pattern_gen.user_commands(full)
+    changed = set()
+    # the address pins start at 0, so the reduced array's first read, of
+    # word 0, changes no pin
+    for before, command in zip([Command()] + commands, commands):
+        if command.ce and not command.we and before.addr != command.addr:
+            changed.add(command.addr)
+    assert changed == set(range(0 if full else 1, pattern_gen.WORDS))
+
+
+@pytest.mark.parametrize("full", [False, True])
+def test_verifying_reads_are_measured_and_counted(full):
+    commands = pattern_gen.user_commands(full)
+    cal, user = pattern_gen.edge_times(len(commands))
+    verify = pattern_gen.verify_edges(cal)
+    assert len(verify) == pattern_gen.WORDS
+    # the verifying read ends before ready and the user's first command
+    assert verify[-1] < user[0]
+    lines, reads = pattern_gen.measures(commands, user, full, verify)
+    user_reads = sum(command.ce and not command.we for command in commands)
+    assert reads == pattern_gen.WORDS + user_reads
+    if not full:
+        for word, t in enumerate(verify):
+            assert f".meas tran tsae_v{word} when v(xcore.sae)={{vdd/2}} rise=1 td={t * 1e9:.3f}n" in lines
 
 
 def test_user_sequence_reads_inverse_and_mixed_words_in_the_next_cycle():

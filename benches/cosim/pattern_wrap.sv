@@ -75,14 +75,19 @@ module pattern_wrap (
     logic [15:0] shadow [16];
     logic [15:0] expected;
     logic [3:0]  read_word;
-    logic        user_read;
+    logic        scored_read;
+
+    // The controller's verifying read is the checkerboard read at the
+    // calibrated code, so the scoreboard counts it with the user reads.
+    logic        verifying;
+    assign verifying = (controller.state == controller.VERIFY);
 
     initial begin
         for (int i = 0; i < 16; i++)
             shadow[i] = 16'h0000;
         expected  = 16'h0000;
         read_word = 4'd0;
-        user_read = 1'b0;
+        scored_read = 1'b0;
         errors    = 8'd0;
         checked   = 8'd0;
         early     = 8'd0;
@@ -102,14 +107,15 @@ module pattern_wrap (
     // Scoreboard
     // -------------------------------------------------------------------------
     // dout of a read is compared on the next edge, before the next read has
-    // moved it. Only bits with a transistor cell count.
+    // moved it. Only bits with a transistor cell count. The scored reads are
+    // the user's and the controller's verifying read.
     always @(posedge clk) begin
-        if (user_read) begin
+        if (scored_read) begin
             errors  <= errors + count_ones((dout ^ expected) & real_bits(read_word));
             checked <= checked + 8'd1;
         end
 
-        user_read <= 1'b0;
+        scored_read <= 1'b0;
         // a user command that the port mux ignored
         if (cal_sel && ce)
             early <= early + 8'd1;
@@ -119,7 +125,7 @@ module pattern_wrap (
         if (port_ce && !port_we) begin
             read_word <= port_addr;
             expected  <= shadow[port_addr];
-            user_read <= !cal_sel;
+            scored_read <= !cal_sel || verifying;
         end
     end
 

@@ -116,8 +116,15 @@ budget beside the specification's rows (CPU record, section 6); the pending list
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
 others as the extracted cell load. It runs the controller's RTL in co-simulation, and calibration
 and the user reads both run at 5 MHz there, not yet at the start-up clock (pending list), with the
-address 16 ns and we and din 40 ns ahead of clk at the sources. It calibrates to code 1 at tt, ss,
-ff and fs and to code 3 at sf_0C_0v80, and reads every word at every corner. The least split of
+address 16 ns and we and din 40 ns ahead of clk at the sources. Its scoreboard counts the
+controller's verifying read, which reads the checkerboard at the calibrated code, and the split is
+measured there too. The user port then reads the checkerboard with the address changing ahead of
+every edge, writes the inverse and reads each word back in the next cycle, writes mixed words to
+the far row with next-cycle reads, and makes a second far-row read that flips every dout bit for
+the access. The full-array bench, whose row asks for the checkerboard and its inverse, writes the
+inverse after the verifying read and then reads it with the address changing ahead of every edge.
+Both run at reltol 1e-3 with device bypass (sense-step record, section 5). It calibrates to code 1 at tt, ss, ff and fs and to code 3
+at sf_0C_0v80, and reads every word at every corner. The least split of
 each run comes from column 15 in a row of load cells. There the 15 loads, whose read gates are tied
 to a rail, hold the read wordline higher than a row of cells would, and the one transistor cell,
 whose gate dips as its wordline falls, loses more of its current. In a 16-read deck at sf_0C_0v80
