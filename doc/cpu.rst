@@ -317,8 +317,8 @@ seconds), so the time of a run follows its transistor count and its
 accepted time points; the pattern and full-array benches hold 3517 and
 5767 transistors over 175 cycles of 200 ns.
 
-7. Closing run of this revision
-===============================
+7. Closing run of 27ceb52
+=========================
 
 ``bash .ci/run`` on a clean clone of 27ceb52, empty HOME, five simulations
 at once, with no other simulation on the machine, took 136.9 minutes of
@@ -366,3 +366,90 @@ inside 120 minutes on this machine, the nominal pattern runs and the full
 array together must take about 20 minutes less than they do; the
 specification's pattern and full-array rows, which no configuration of the
 project may drop, set that path.
+
+8. Device bypass and the verifying read
+=======================================
+
+Two changes cut the pattern and full-array runs after section 7. Every run
+below was made on this machine, by hand or with ``signoff sim``, with up to
+four other simulations running, and its minutes are ngspice's analysis time.
+
+Where the time goes was read off a 6 us window of the pattern deck at
+tt_27C_0v80 (reset and 27 calibration cycles, ``.option acct``): 2868
+accepted and 781 rejected time points, 16745 Newton iterations and 429
+seconds, of which 327 went to device loading. Of the accepted points, 24 %
+lay in the first nanosecond after clk's source corners or 2.5 to 3 ns after
+clk falling (not traced further), and half within 30 ns after clk falling,
+where the read ends and every column precharges.
+The sign-off's reltol of 3e-3 took 26 % less time on that window, but it
+moves the least split by 3 to 8 mV (sense step record, section 5).
+Netlisting each group of parallel fingers as one kit device with ``m`` and
+``mult`` took 1785 of the 19100 equations off the deck and about 5 % off a
+1.5 us window (42.2 against 44.2 seconds), and was not taken, since it
+would draw every mismatch sample anew. ``itl4=40`` changed no iteration.
+
+Device bypass (``bypass=1``) at reltol 1e-3 is now in both decks: in the
+16-read sense-step deck at code 2 it took 13310 Newton iterations and 282
+seconds against 14156 and 388 without it, with the reference's decisions
+and its least split within 0.1 mV. The pattern deck of 27ceb52 with bypass,
+run by hand at tt_27C_0v80, took 39.0 minutes (117854 iterations, 19611
+accepted and 5443 rejected time points) and gave split 49.13 mV and code 1,
+as the runs of section 7 (49.1 mV, code 1), whose pattern run at tt took
+52.7 minutes.
+
+The co-simulation scoreboard now also counts the controller's verifying
+read, the checkerboard at the calibrated code, and the pattern bench
+measures the split in it. The reduced array's user sequence is unchanged
+(175 cycles in all). A stimulus that left out the user port's checkerboard
+reads (165 cycles) took 40.5 minutes at ss_0C_0v80 and 39.5 at sf_0C_0v80,
+with 0 errors and codes 1 and 3, but its least split at ss_0C_0v80 rose from
+35.3 to 37.1 mV: those were the reads that change the address at the 16 ns
+setup, so the reduced array keeps them. The full array, whose row asks for
+the checkerboard and its inverse, now writes the inverse after the verifying
+read and reads it back with the address changing ahead of every edge, 146
+cycles against 175. A full-array stimulus of the same length, with the
+inverse in write and read pairs, took 55.0 minutes at tt_27C_0v80 with
+bypass (0 errors, code 1), against 79.5 minutes in section 7.
+
+9. Closing run of 72619a9
+=========================
+
+``bash .ci/run`` on a clean clone of 72619a9, empty HOME, five simulations
+at once, with no other simulation on the machine, took 107.5 minutes of
+wall time and 482.7 minutes of user CPU time (``time``), inside CI's 120
+minutes. Its verdicts were SIGNOFF OPEN for sunretainsram (19 of 22 items
+passed; the three that failed, bitline_split, model_split and
+standby_leakage_fs, are on the pending list) and SIGNOFF PASS for
+sram8t_cell. The figures are those of section 7 except the least splits,
+which bypass moved by 0 to 1.2 mV (35.2 mV at ss_0C_0v80, 54.4 at
+sf_0C_0v80 and 72.4 at fs_70C_0v80, against 35.3, 55.2 and 73.6); each of
+those least splits comes from a user read, not from the verifying read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Run
+     - Minutes
+   * - pattern at ff_70C_0v80, fs_70C_0v80, tt_27C_0v80, sf_0C_0v80,
+       ss_0C_0v80
+     - 37.5, 40.7, 43.1, 44.0, 47.1
+   * - pattern mismatch samples 1 and 2 at tt_27C_0v80
+     - 48.0, 48.3
+   * - pattern at 0.7 V, tt_27C_0v80
+     - 43.5
+   * - full_array at tt_27C_0v80
+     - 59.5
+   * - supply at tt_27C_0v80
+     - 35.4
+   * - standby at ff_70C_0v80 and fs_70C_0v80
+     - 2.6, 2.8
+
+The pattern's eight runs took 352.2 minutes of analysis time against 414.1
+in section 7, and the full array 59.5 against 79.5. The full array started
+47 minutes in, when the third nominal pattern run ended, and ended at about
+106.5 minutes; the supply run, whose bench allows 45 minutes, took 35.4
+against 29.9 in section 7. CI therefore ends about 12 minutes inside its
+time on this machine, and its 482.7 CPU minutes are three times the budget
+of 160, which is still not met; every pattern run and the full array are
+over the 30-minute bound, and the supply run too.

@@ -241,14 +241,12 @@ extracted bitcell.
    * - F9
      - CI took 265 CPU minutes.
      - blocks landing
-     - Calibration clock in the pattern benches at 2.5 MHz, a shorter user
-       sequence and trtol 3 for the co-simulated benches. trtol 3 with
-       reltol 3e-3 stepped across the sense decision and latched sense amps
-       against their split, so the pattern bench runs at reltol 1e-3 (design
-       failure note on the pattern time step), and the budget is not met.
-       The own block rows now run outside CI; on the present machine the
-       specification's rows alone exceed CI's 120 minutes.
-     - the CPU record of the CI run (sections 1 and 6)
+     - Calibration at 5 MHz, trtol 3, reltol 1e-3 with device bypass in
+       the pattern and full-array benches (a looser reltol moves the
+       split), the verifying read scored, a 146-cycle full array and the
+       own block rows outside CI: 107.5 minutes, 483 CPU minutes, budget
+       not met.
+     - the CPU record of the CI run (sections 1, 6 and 9)
    * - F10
      - The 0.42/0.15 read device spread the split over a decade.
      - blocks bitline_split with mismatch

@@ -41,14 +41,13 @@ is met except those listed here:
 - model_split is not met: the read model's split at code 1 lies 19.4 % below the transistors' at
   tt_27C_0v80 (51.9 against 64.4 mV, model bench, one `signoff sim` run; model note).
 
-The stretch row low_supply reads every word at 0.7 V (code 1, least split 23.3 mV). Of the
+The stretch row low_supply reads every word at 0.7 V (code 1, least split 23.7 mV). Of the
 project's own rows, standby at fs_70C_0v80 is not met in either pin state, and the least step of
 the split from one delay code to the next is 19.9 mV at sf_0C_0v80 against 20 mV.
 
 The table gives every row of the specification with the figure of the last whole sign-off run
-(`bash .ci/run` on a clean clone of 27ceb52, with the present controller netlist; it took 137
-minutes, past CI's 120, CPU record section 7), except model_split, whose bench came after that run
-and whose figure comes from one `signoff sim` run. Rows that are not met, or not built,
+(`bash .ci/run` on a clean clone of 72619a9, with the present controller netlist; it took 107.5
+minutes of CI's 120, CPU record section 9). Rows that are not met, or not built,
 stand in `signoff/pending` with their reason. In that run every bitcell is the netlist extracted
 from the drawn cell, the array lines carry the extracted capacitance of the cell or of its load,
 and the periphery is the schematic, so signoff reports the macro's rows as met or missed on the
@@ -60,13 +59,13 @@ schematic.
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV, extracted cell | fs_70C_0v80, 30 samples | cell_margins | met |
 | pattern_errors | 0 | 0 at every corner (code 1; code 3 at sf_0C_0v80); at sf_0C_0v80 consecutive writes fail when we, din, ce and the address change between the setup and hold windows (a word lost, or written with the previous word's data), which the pattern's stimulus does not do | all five | pattern | met |
-| pattern_mismatch | 0 | 0 in both samples (code 1; least splits 30.4 and 24.7 mV) | tt_27C_0v80, 2 samples | pattern | met |
-| bitline_split | >= 40 mV | 35.3 (ss), 49.1 (tt), 55.2 (sf, code 3), 69.9 (ff), 73.6 mV (fs) | all five | pattern | not met |
+| pattern_mismatch | 0 | 0 in both samples (code 1; least splits 30.4 and 24.6 mV) | tt_27C_0v80, 2 samples | pattern | met |
+| bitline_split | >= 40 mV | 35.2 (ss), 49.1 (tt), 54.4 (sf, code 3), 69.9 (ff), 72.4 mV (fs); with device bypass, 0 to 1.2 mV below the run of 27ceb52 | all five | pattern | not met |
 | read_access | <= 60 ns | 58.8 ns (16.9 ns setup at the pins), dout load one sky130_fd_sc_hd__buf_2 input a pin and no wire (the pattern run leaves out the controller's own input on dout) | ss_0C_0v80 | pattern | met |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.081 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 7.742 uA | tt_27C_0v80 | supply | met |
-| model_split | <= 15 % | 19.4 %: model 51.9 mV from block runs, transistors 64.4 mV (schematic periphery, extracted cell) at code 1, one `signoff sim` run | tt_27C_0v80 | model | not met |
+| model_split | <= 15 % | 19.4 %: model 51.9 mV from block runs, transistors 64.4 mV (schematic periphery, extracted cell) at code 1 | tt_27C_0v80 | model | not met |
 | low_supply (stretch) | 0 | 0 wrong bits, code 1 | tt_27C_0v80, 0.7 V | pattern | met, printed only |
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
@@ -368,7 +367,7 @@ list, `signoff/pending`, which CI prints.
 
 The Makefile stops with a message when `PDK_ROOT` is not set. Other targets: `make sim
 BENCH=cell_margins CORNER=ss_0C_0v80 SAMPLES=0` runs one bench at one corner (a pattern run takes
-about 30 minutes), `make layout` draws the bitcell, the dummy and the two tiles, `make loads`
+about 40 to 48 minutes on the present machine), `make layout` draws the bitcell, the dummy and the two tiles, `make loads`
 checks the cell load against the extracted tiles, `make sense-step SENSE_CODE=N` compares the
 sense decisions of 16 reads at the pattern's solver setting with a 1 ns step limit at sf 0 C
 (about 10 minutes), `make flow` runs the controller through the OpenROAD flow in `build/flow` and
