@@ -49,10 +49,9 @@ MAX_STEP = 100e-9
 # step limit's. Device bypass (a device whose terminal voltages moved less
 # than the tolerances keeps its last evaluation) gave that deck the step
 # limit's decisions and its least split within 0.1 mV at codes 2 and 4, in
-# 13310 Newton iterations and 282 s against 14156 and 388 s without it
-# (sense step record).
-# At the sign-off's reltol, bypass let the sense-step deck latch 6 wrong
-# bits at code 2, so the full array, which measures no split, keeps 1e-3 too.
+# 13310 Newton iterations and 282 s against 14156 and 388 s without it. At
+# the sign-off's reltol, bypass latched 6 wrong bits there at code 2, so the
+# full array, which measures no split, keeps 1e-3 too (sense step record).
 OPTIONS = "reltol=1e-3 bypass=1"
 
 HERE = Path(__file__).resolve().parent

@@ -41,7 +41,7 @@ class Setting:
     options: str
     max_step: float = 100e-9
     window_step: float = 0.0    # spacing of forced time points while clk is high
-    probe: bool = False         # step control on the sense amps' own nodes
+    probe: bool = False         # step probes on the sense amps and bitline splits
 
 
 PATTERN = "reltol=1e-3 trtol=3"

@@ -150,7 +150,7 @@ def test_user_sequence_reads_inverse_of_every_word_and_checkerboard_on_the_reduc
 
 
 @pytest.mark.parametrize("full", [False, True])
-def test_every_word_is_read_once_with_the_address_changing(full):
+def test_every_word_is_read_with_the_address_changing(full):
     commands = pattern_gen.user_commands(full)
     changed = set()
     # the address pins start at 0, so the reduced array's first read, of

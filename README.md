@@ -367,7 +367,8 @@ list, `signoff/pending`, which CI prints.
 
 The Makefile stops with a message when `PDK_ROOT` is not set. Other targets: `make sim
 BENCH=cell_margins CORNER=ss_0C_0v80 SAMPLES=0` runs one bench at one corner (a pattern run takes
-about 40 to 48 minutes on the present machine), `make layout` draws the bitcell, the dummy and the two tiles, `make loads`
+about 40 to 48 minutes on the present machine), `make layout` draws the bitcell, the dummy and the
+two tiles, `make loads`
 checks the cell load against the extracted tiles, `make sense-step SENSE_CODE=N` compares the
 sense decisions of 16 reads at the pattern's solver setting with a 1 ns step limit at sf 0 C
 (about 10 minutes), `make flow` runs the controller through the OpenROAD flow in `build/flow` and
