@@ -155,8 +155,8 @@ build/crossings/%/status:
 # Start-up on kit cells
 # ----------------------------------------------------------------------------
 # The bypass start and the calibration of the macro top with its kit-cell
-# controller at the start-up clock, outside CI: one calibration run takes over
-# an hour of one core.
+# controller at the start-up clock, outside CI: one calibration run takes 85
+# to 113 minutes of one core.
 STARTUP_CONFIG  := startup/startup.toml
 STARTUP_CORNERS := tt_27C_0v80 ss_0C_0v80 ff_70C_0v80 sf_0C_0v80 fs_70C_0v80
 startup_command  = signoff sim $(STARTUP_CONFIG) startup_calibration --corner $(1) --samples 0 -j 1 \

@@ -1,4 +1,4 @@
-sunretainsram full_array: calibration, checkerboard, inverse and next-cycle reads, all 256 cells
+sunretainsram full_array: calibration at the start-up clock, checkerboard and its inverse at 5 MHz, all 256 cells
 * ----------------------------------------------------------------------------
 * full_array.sp                whole array with the controller in d_cosim
 * ----------------------------------------------------------------------------

@@ -15,8 +15,9 @@ groups are not fed through 0 V sources from one shared source: that node
 then connects to nothing but voltage sources, and the standby run stalled in
 its first nanoseconds (failure note on the standby time-out).
 
-Both benches run the whole macro, controller as kit cells, with the bypass:
-rst_n rises with cal_bypass high and a fixed code, so the checkerboard that
+The benches run the whole macro, controller as kit cells, with the bypass on
+the datasheet's start-up clock (4 us period) until ready, and any access at
+5 MHz after it: rst_n rises with cal_bypass high and a fixed code, so the checkerboard that
 .ic sets in every cell is kept. A symmetric cell has a DC solution with both
 nodes at the trip point, so every storage node is set and then checked to lie
 within 50 mV of its rail once the transient has settled. The transient starts
@@ -27,8 +28,8 @@ with every storage node held did not converge in 15 minutes at ff 70 C.
 import sys
 from pathlib import Path
 
-from stimulus import (EDGE, RULE, SETUP, banner, checkerboard, checkerboard_bit, clock_points,
-                      end_sample, pwl)
+from stimulus import (EDGE, RULE, SETUP, START_PERIOD, banner, checkerboard, checkerboard_bit,
+                      clock_points, end_sample, pwl)
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "cells"))
@@ -41,9 +42,11 @@ COLUMNS = 16
 RAIL_WINDOW = 0.05
 BYPASS_CODE = 2
 
+# The bypass runs on the datasheet's start-up clock; the user port runs at
+# 5 MHz once ready is high.
 RESET_RELEASE = 0.3e-6
-CAL_PERIOD = 1000e-9
 BYPASS_EDGES = 6          # synchroniser, start, done and spare
+USER_PERIOD = 200e-9
 MAX_STEP = 100e-9
 
 CELL = "xcore.xarray.xcell_{row}_{column}.{node}"
@@ -173,8 +176,8 @@ def static_pins(code):
 # Standby
 # ----------------------------------------------------------------------------
 def standby():
-    lines = banner("standby_stimulus.inc", "bypass, then the clock stopped", SCRIPT)
-    points, stopped = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
+    lines = banner("standby_stimulus.inc", "bypass at the start-up clock, then the clock stopped", SCRIPT)
+    points, stopped = clock(BYPASS_EDGES, START_PERIOD, RESET_RELEASE + START_PERIOD / 2)
     lines.append(pwl("clk_in", "clk_in", points))
     lines += static_pins(BYPASS_CODE)
     for pin in ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(COLUMNS)]:
@@ -220,12 +223,12 @@ def standby_high():
     """Bypass at code 7; 0x0000 is written into a row and read, so that dout
     holds 0x0000, and the row's word is written back. Then every pin but clk
     is high while clk stays low."""
-    lines = banner("standby_high_stimulus.inc", "bypass at code 7, dout 0x0000, pins high", SCRIPT)
-    points, bypass_end = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
+    lines = banner("standby_high_stimulus.inc", "bypass at code 7 at the start-up clock, dout 0x0000, pins high", SCRIPT)
+    points, bypass_end = clock(BYPASS_EDGES, START_PERIOD, RESET_RELEASE + START_PERIOD / 2)
     accesses = [(1, 0x0000), (0, None), (1, checkerboard(CLEARED_ROW))]
-    edges = [bypass_end + CAL_PERIOD + k * CAL_PERIOD for k in range(len(accesses))]
-    stopped = edges[-1] + CAL_PERIOD
-    lines.append(pwl("clk_in", "clk_in", clock_points(edges, CAL_PERIOD, points)))
+    edges = [bypass_end + k * USER_PERIOD for k in range(len(accesses))]
+    stopped = edges[-1] + USER_PERIOD
+    lines.append(pwl("clk_in", "clk_in", clock_points(edges, USER_PERIOD, points)))
     lines += static_pins(HIGH_CODE)
 
     # the accesses, then every pin high once clk has stopped
@@ -280,7 +283,6 @@ def state_check(at):
 # ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
-USER_PERIOD = 200e-9
 READ_CYCLES = 32
 
 # Time step of the supply run. With the default trtol of 7 (this deck has no
@@ -293,9 +295,9 @@ READ_MAX_STEP = 10e-9
 
 
 def supply():
-    lines = banner("supply_stimulus.inc", "bypass, then a read every cycle at 5 MHz", SCRIPT)
-    points, cal_end = clock(BYPASS_EDGES, CAL_PERIOD, RESET_RELEASE + CAL_PERIOD / 2)
-    first = cal_end + CAL_PERIOD
+    lines = banner("supply_stimulus.inc", "bypass at the start-up clock, then a read every cycle at 5 MHz", SCRIPT)
+    points, cal_end = clock(BYPASS_EDGES, START_PERIOD, RESET_RELEASE + START_PERIOD / 2)
+    first = cal_end
     edges = [first + k * USER_PERIOD for k in range(READ_CYCLES + 1)]
     lines.append(pwl("clk_in", "clk_in", clock_points(edges, USER_PERIOD, points)))
     lines += static_pins(BYPASS_CODE)

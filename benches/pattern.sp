@@ -1,4 +1,4 @@
-sunretainsram pattern: calibration, checkerboard, inverse and next-cycle reads, reduced array
+sunretainsram pattern: calibration at the start-up clock, checkerboard, inverse and next-cycle reads at 5 MHz, reduced array
 * ----------------------------------------------------------------------------
 * pattern.sp                   reduced array with the controller in d_cosim
 * ----------------------------------------------------------------------------

@@ -7,27 +7,30 @@
 Run from the repository root: python3 benches/pattern_gen.py. The output is
 committed beside this script and carries a generated banner.
 
-Calibration runs at the 5 MHz user clock. rst_n is held low across two clk edges, because
+Calibration runs at the datasheet's start-up clock (4 us period) and the user
+accesses at 5 MHz, so the code found with 2 us of precharge between reads must
+also read with the 100 ns of the user clock. rst_n is held low across two clk edges, because
 the controller's flops are reset asynchronously and its reset must meet a
 clock edge in a zero-delay simulation too. The controller raises ready on the
 111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
 steps, four probes and the verifying read of 18 steps each, and the done step). The
 scoreboard counts the verifying read, the checkerboard at the calibrated code, and
-the split is measured in it too. The user accesses then run at 5 MHz with the
-address and data one setup time ahead of each edge.
+the split is measured in it too. The user accesses
+run with the address and data one setup time ahead of each edge.
 """
 
 from dataclasses import dataclass
 from pathlib import Path
 
-from stimulus import DATA_SETUP, EDGE, SETUP, banner, checkerboard, clock_points, end_sample, pwl
+from stimulus import (DATA_SETUP, EDGE, SETUP, START_PERIOD, banner, checkerboard, clock_points,
+                      end_sample, pwl)
 
 WORDS = 16
 FAR_ROW = 15
 FAR_COLUMN = 15
 
-CAL_PERIOD = 200e-9        # dout is registered at clk falling; code 7 decides within the 100 ns clk high
-USER_PERIOD = 200e-9
+CAL_PERIOD = START_PERIOD  # the datasheet's start-up clock, until ready
+USER_PERIOD = 200e-9      # dout is registered at clk falling; code 7 decides within the 100 ns clk high
 FIRST_EDGE = 0.5e-6
 RESET_EDGES = 2           # rst_n is low across two clk edges, as the datasheet asks
 RESET_RELEASE = FIRST_EDGE + (RESET_EDGES - 0.3) * CAL_PERIOD
@@ -134,7 +137,7 @@ def verify_edges(cal):
 
 
 def edge_times(user_count):
-    """Rising clk edges: calibration, then the user cycles, both at 5 MHz."""
+    """Rising clk edges: calibration at the start-up clock, then the user cycles at 5 MHz."""
     cal = [FIRST_EDGE + k * CAL_PERIOD for k in range(CAL_EDGES)]
     start = cal[-1] + CAL_PERIOD
     user = [start + k * USER_PERIOD for k in range(user_count)]

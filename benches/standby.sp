@@ -1,4 +1,4 @@
-sunretainsram standby: core and controller with a source a group, bypass, clock stopped
+sunretainsram standby: core and controller with a source a group, bypass at the start-up clock, clock stopped
 * ----------------------------------------------------------------------------
 * standby.sp                  whole macro, bypass, clock stopped
 * ----------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-sunretainsram standby with every pin high: bypass at code 7, dout 0x0000, clock stopped low
+sunretainsram standby with every pin high: bypass at code 7 at the start-up clock, dout 0x0000, clock stopped low
 * ----------------------------------------------------------------------------
 * standby_high.sp             whole macro, every pin high, clock stopped
 * ----------------------------------------------------------------------------

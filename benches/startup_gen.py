@@ -30,7 +30,7 @@ from stimulus import (DATA_SETUP, EDGE, RULE, SETUP, START_PERIOD, banner, chain
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "cells"))
 import gen_levels  # noqa: E402
-from pattern_gen import FAR_COLUMN, FAR_ROW, WORDS, dout_seen, level_points  # noqa: E402
+from pattern_gen import FAR_COLUMN, FAR_ROW, OPTIONS, WORDS, dout_seen, level_points  # noqa: E402
 
 SCRIPT = "benches/startup_gen.py"
 
@@ -46,7 +46,9 @@ MACRO = "xmacro"
 # Time step. The controller's kit cells switch slowly at 0.8 V: a transistor
 # run of the controller alone at tt 27 C and 1 MHz, with device bypass on,
 # ended calibration 14 edges early with a 50 ns step limit and matched the
-# RTL with 20 ns. The user reads need the pattern bench's tolerance.
+# RTL with 20 ns. The user reads need the pattern bench's tolerance; the
+# calibration deck, with its 116 start-up edges, also takes the pattern
+# bench's device bypass.
 TIME_STEP = 10e-9
 MAX_STEP = 20e-9
 RELTOL = 1e-3
@@ -191,7 +193,7 @@ def stimulus(bypass):
     lines.append(f".meas tran errors param='state_misses + read_misses{twin_miss}'")
 
     lines.append("* run")
-    lines.append(f".option reltol={RELTOL:g}")
+    lines.append(f".option reltol={RELTOL:g}" if bypass else f".option {OPTIONS}")
     lines.append(f".tran {TIME_STEP * 1e9:g}n {end * 1e9:.3f}n 0 {MAX_STEP * 1e9:g}n")
     if end_sample(end) < user[-1]:
         raise ValueError("the last read is sampled after the run ends")

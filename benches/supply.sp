@@ -1,6 +1,6 @@
-sunretainsram supply: core and controller with a source a group, bypass, reads at 5 MHz
+sunretainsram supply: core and controller with a source a group, bypass at the start-up clock, reads at 5 MHz
 * ----------------------------------------------------------------------------
-* supply.sp                   whole macro, bypass, reads at 5 MHz
+* supply.sp                   whole macro, bypass at the start-up clock, reads at 5 MHz
 * ----------------------------------------------------------------------------
 .include ../cells/sunretainsram_core.sp
 .include ../cells/sram_column.sp

@@ -181,9 +181,10 @@ its row stands in ``startup/startup.toml``, outside CI (section 6). The
 bench allows 45 minutes a run.
 
 A calibration on the same rig (startup_calibration, outside CI) runs 116
-start-up edges. A first deck of that rig ran 12 edges of a 1 MHz clock in
-7 minutes at tt_27C_0v80, with 9.2 Newton iterations a time point, so one
-calibration takes over an hour of one core.
+start-up edges over 465 us, with the pattern bench's device bypass. Its
+first runs (``signoff sim``, four or five simulations at once) took 108.6
+CPU minutes at tt_27C_0v80, 113.1 at ss_0C_0v80 and 85.4 at sf_0C_0v80, and
+the bench allows 240 minutes a run (section 10).
 
 5. A run on a slower machine
 ============================
@@ -453,3 +454,28 @@ against 29.9 in section 7. CI therefore ends about 12 minutes inside its
 time on this machine, and its 482.7 CPU minutes are three times the budget
 of 160, which is still not met; every pattern run and the full array are
 over the 30-minute bound, and the supply run too.
+
+10. Start-up clock in every bench
+=================================
+
+The pattern and full-array benches now calibrate the controller's RTL on
+the 250 kHz start-up clock (114 edges, 456 us) before the 5 MHz user
+cycles, and supply, standby and standby_high start the kit-cell controller
+with the bypass on it (6 edges, 24 us) instead of a 1 MHz clock. The
+runs below were made one corner each with ``signoff sim``, four or five
+simulations at once, on the netlist before the falling-edge flops were
+left out (the pattern and full-array benches run the RTL, not that
+netlist). The idle microseconds cost little: the
+pattern run at ss_0C_0v80 took 45.8 minutes of analysis time (47.1 in
+section 9) and gave 0 errors, code 1 and a least split of 34.1 mV (35.2),
+and at sf_0C_0v80 45.7 minutes (44.0), 0 errors, code 3 and 54.4 mV
+(54.4). The full array at tt_27C_0v80 took 62.9 minutes (59.5), 0 errors,
+code 1. Wall times (``time``): supply at tt_27C_0v80 34.1 minutes (35.4),
+7.742 uA; standby 4.7 and 4.5 minutes at ff_70C_0v80 and fs_70C_0v80 (2.6
+and 2.8), 1.081 and 1.740 uA; standby_high 16.2 and 18.9 minutes there,
+1.310 and 2.078 uA, whose 10 ns step limit spans the start too.
+
+The calibration start (startup_calibration) took 108.6 CPU minutes at
+tt_27C_0v80, 113.1 at ss_0C_0v80 and 85.4 at sf_0C_0v80 (``time``), and the
+bypass start on the present netlist 21.0 CPU minutes at sf_0C_0v80 and 10.9
+at fs_70C_0v80, with four or five simulations at once.

@@ -56,12 +56,11 @@ The first review found nine faults in the plan.
        calibration clock does not close, and neither zero-delay RTL nor the
        1.28 V flow sees it.
      - blocks calibration in silicon
-     - dout is registered in the controller before the compare; the
-       calibration clock is to be set from a transistor run of the
-       synthesised controller.
-     - standby carries the controller as kit transistors at ff 70 C; the
-       controller timing bench at ss and sf 0 C is not built yet and is in
-       the pending list
+     - dout is registered in the controller before the compare; a 250 kHz
+       start-up clock, set from transistor runs of the synthesised
+       controller (J6).
+     - startup_bypass and startup_calibration run the kit-cell controller;
+       the routed controller's timing bench is in the pending list
    * - R5
      - In a reduced array fifteen sense amps see no cell, hang metastable,
        and the access measure finds no crossing.
@@ -423,4 +422,12 @@ gives each finding with its fix.
      - blocks start-up
      - clkbuf_16 on the gated clock and reset; the gate skips the release
        edge; a 250 kHz start-up clock.
-     - startup_bypass at every corner
+     - startup_bypass and startup_calibration; pattern, full_array, supply
+       and standby start the controller at 250 kHz
+   * - J7
+     - The kit's falling-edge flop (dfrtn_1) never captures at sf 0 C,
+       0.8 V, so the controller wrote nothing and saw no read error.
+     - blocks calibration
+     - Synthesis and the flow leave out falling-edge flops: dfrtp_1 on a
+       buffered inverted gated clock.
+     - startup_calibration at every corner

@@ -23,6 +23,10 @@ export SLOW_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 
+# The kit's falling-edge flops are not used: a lone dfrtn_1 toggle flop on a
+# 250 kHz clock never captured at sf 0 C and 0.8 V, where dfrtp_1 toggled.
+export DONT_USE_CELLS    += sky130_fd_sc_hd__dfrtn_1 sky130_fd_sc_hd__dfbbn_1 sky130_fd_sc_hd__dfbbn_2
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------

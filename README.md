@@ -42,12 +42,15 @@ is met except those listed here:
   tt_27C_0v80 (51.9 against 64.4 mV, model bench, one `signoff sim` run; model note).
 
 The stretch row low_supply reads every word at 0.7 V (code 1, least split 23.7 mV). Of the
-project's own rows, standby at fs_70C_0v80 is not met in either pin state, and the least step of
-the split from one delay code to the next is 19.9 mV at sf_0C_0v80 against 20 mV.
+project's own rows, standby at fs_70C_0v80 is not met in either pin state, the least step of
+the split from one delay code to the next is 19.9 mV at sf_0C_0v80 against 20 mV, and the
+calibration start on the kit-cell controller has not yet been run to the end on the present
+controller netlist.
 
 The table gives every row of the specification with the figure of the last whole sign-off run
-(`bash .ci/run` on a clean clone of 72619a9, with the present controller netlist; it took 107.5
-minutes of CI's 120, CPU record section 9). Rows that are not met, or not built,
+(`bash .ci/run` on a clean clone of 72619a9, with the controller netlist before the falling-edge
+flops were left out and calibration at 5 MHz; it took 107.5 minutes of CI's 120, CPU record
+section 9). Rows that are not met, or not built,
 stand in `signoff/pending` with their reason. In that run every bitcell is the netlist extracted
 from the drawn cell, the array lines carry the extracted capacitance of the cell or of its load,
 and the periphery is the schematic, so signoff reports the macro's rows as met or missed on the
@@ -110,12 +113,14 @@ budget beside the specification's rows (CPU record, section 6); the pending list
 | hold_errors | 0 | 0 at 14.2 ns (sf) and 16.1 ns (ff) address hold, 26.2 and 28.1 ns din hold, at the pins | sf_0C_0v80, ff_70C_0v80 | hold | met |
 | standby_pins_high | <= 1.5 uA | 1.310 uA (ff), 2.077 uA (fs) | ff_70C_0v80, fs_70C_0v80 | standby_high | not met |
 | standby_leakage_fs | <= 1.5 uA | 1.741 uA | fs_70C_0v80 | standby | not met |
-| startup_bypass_errors | 0 | 0 at every corner, ready on the fourth start-up edge; also 0 at tt_27C_1v00, ss_0C_1v00, ff_70C_1v00, ss_70C_0v80 and ff_0C_0v80 (one `signoff sim startup/startup.toml` run each) | all five | startup_bypass | met |
+| startup_bypass_errors | 0 | 0 at every corner, ready on the fourth start-up edge: at sf and fs on the present controller netlist, at tt, ss and ff, and at tt_27C_1v00, ss_0C_1v00, ff_70C_1v00, ss_70C_0v80 and ff_0C_0v80, on the netlist before it (one `signoff sim startup/startup.toml` run each) | all five | startup_bypass | met |
+| startup_calibration_errors | 0 | not run to the end on the present controller netlist; on the netlist before it 0 at tt and ss (code 1, as the RTL) and 18 at sf, whose falling-edge flops never captured (one `signoff sim startup/startup.toml` run each) | all five | startup_calibration | not met |
 
 The pattern bench runs the reduced array: the far row and column as transistor cells and the
-others as the extracted cell load. It runs the controller's RTL in co-simulation, and calibration
-and the user reads both run at 5 MHz there, not yet at the start-up clock (pending list), with the
-address 16 ns and we and din 40 ns ahead of clk at the sources. Its scoreboard counts the
+others as the extracted cell load. It runs the controller's RTL in co-simulation. Calibration runs
+on the 250 kHz start-up clock, so the code that it finds with 2 us of precharge between reads must
+also read at 5 MHz, where the user reads run, with the address 16 ns and we and din 40 ns ahead of
+clk at the sources. Its scoreboard counts the
 controller's verifying read, which reads the checkerboard at the calibrated code, and the split is
 measured there too. The user port then reads the checkerboard with the address changing ahead of
 every edge, writes the inverse and reads each word back in the next cycle, writes mixed words to
@@ -171,8 +176,8 @@ would hide a flop without reset.
 
 The supply and standby benches feed each block group of the core, and the controller, from a
 source of its own, and print each group's current beside the total, named after the group (for
-example sense_ua). The supply bench reads a word in every 5 MHz cycle at delay code 2, set through
-the bypass, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
+example sense_ua). Both start the controller with the bypass on the 250 kHz start-up clock. The
+supply bench then reads a word in every 5 MHz cycle at delay code 2, and every read flips all 16 dout bits, because 0x5555 and 0xAAAA alternate. The table
 gives each group's current in the last whole sign-off run (27ceb52), beside the
 standard-device macro of the run before it (clean clone of 9361905), against the supply budget of
 7.3 uA (1.45 pC a cycle).
@@ -211,26 +216,28 @@ setup that the flow's constraints were written for; the macro's address setup is
 its din setup 40 ns, and the constraints have not been revised. Clock uncertainty is 1 ns for setup and 0.1 ns for hold,
 and the flow repairs hold to a margin of 0.1 ns.
 
-The table gives the figures of a run of `flow/run.sh`, the flow bench's script, on the RTL whose
-gated clock waits for the reset release. They come from the flow's own routed and extracted layout,
+The table gives the figures of a run of `flow/run.sh`, the flow bench's script, on the present RTL
+with the kit's falling-edge flops left out. They come from the flow's own routed and extracted layout,
 not from a simulation.
 
 | Figure | Value | Worst path |
 |--------|-------|------------|
 | detailed-route violations | 0 | |
 | nets with antenna violations | 0 | |
-| setup slack, slow | 42.446 ns | cal_sel, launched at clk falling, to its output port |
-| setup slack, fast | 57.583 ns | |
-| hold slack, slow | 1.941 ns | |
-| hold slack, fast | 0.111 ns | |
-| cells after synthesis | 264 | |
-| CPU time of the flow | 7.1 min (423.9 s) in 4.7 min of wall time on two cores, beside five simulations | |
+| setup slack, slow | 43.459 ns | cal_sel, launched at clk falling, to its output port |
+| setup slack, fast | 57.679 ns | |
+| hold slack, slow | 1.857 ns | |
+| hold slack, fast | 0.101 ns | |
+| cells after synthesis | 265 | |
+| CPU time of the flow | 5.4 min (326.9 s) in 4.0 min of wall time on two cores, beside four simulations | |
 
 The routed netlist is the flow's own synthesis. The transistor benches simulate the netlist that
-`rtl/synth.tcl` writes. It puts one sky130_fd_sc_hd__clkbuf_16 on the gated clock and one on the
-released reset, each of which reaches all 58 flops, because at 0.8 V the hvt pull-up of a small
-gate could not swing those nets within a clock phase (design failure note on the controller's
-stall at 0.8 V). The gated clock skips the edge on which the reset is released, so that no flop
+`rtl/synth.tcl` writes. Neither it nor the flow uses the kit's falling-edge flops, since a lone
+dfrtn_1 never captured at sf 0 C and 0.8 V (design failure note on the falling-edge flops): the
+registers of the falling edge are dfrtp_1 on the inverted gated clock. One
+sky130_fd_sc_hd__clkbuf_16 drives the gated clock (31 flops), one its inverse (27 flops) and one
+the released reset (all 58), because at 0.8 V the hvt pull-up of a small gate could not swing
+those nets within a clock phase (design failure note on the controller's stall at 0.8 V). The gated clock skips the edge on which the reset is released, so that no flop
 takes that edge while the release is still on its way. The transistor run of the routed
 controller, with the flow's own clock tree and port buffers, against the macro's dout timing at
 0.8 V is still open (pending list).
@@ -337,7 +344,7 @@ timing that the benches apply and check is given below, at 0.8 V, as the pins se
 | ce and address hold after clk rising | 16 ns at the sources; ce is held as the address | hold at sf 0 C and ff 70 C, which moves the address; ce's hold is not moved by a bench |
 | we and din hold after clk rising | 28 ns at the sources; we is held as din | hold at sf 0 C and ff 70 C, which moves din; we's hold is not moved by a bench |
 | clk high time | 100 ns: the read ends and the write wordline falls at clk falling | pattern, read_path, write_path |
-| start-up clock | period at least 4 us (250 kHz), 50 % duty, from before the rst_n release until ready rises | startup_bypass |
+| start-up clock | period at least 4 us (250 kHz), 50 % duty, from before the rst_n release until ready rises | startup_bypass, startup_calibration; pattern, full_array, supply and standby start the controller on it |
 | read access, address at the pin to the last dout bit | 58.8 ns at ss 0 C, stated for one sky130_fd_sc_hd__buf_2 input on each dout pin beside the controller's own input; the pattern run carries the buf_2 input only, and a heavier load on dout lengthens the access | pattern |
 | clk frequency after ready | 5 MHz; code 7 decides 79.3 ns after clk rising at ss 0 C | read_path, pattern |
 
@@ -386,9 +393,9 @@ rows; `make sim` runs its benches with the same configuration.
 
 `make startup` runs the bypass start of the macro top with its kit-cell controller at every corner
 (`make startup-bypass`), and then the calibration start (`startup/startup.toml`) once at each of
-the five corners, outside CI, two runs at a time, since one run takes over an hour (12 edges of a
-1 MHz clock on the same rig took 7 minutes at tt); no record of the calibration start exists yet
-(pending list).
+the five corners, outside CI, two runs at a time, since one run takes 85 to 113 CPU minutes. The
+calibration start has not yet been run to the end on the present controller netlist (pending
+list).
 
 `make crossings` runs each block's shortest bench once, outside CI, at the corners where the
 ranges cross (the five process corners at 1.0 V, slow and hot and fast and cold at 0.8 V, and
