@@ -17,8 +17,8 @@ its first nanoseconds (failure note on the standby time-out).
 
 The benches run the whole macro, controller as kit cells, with the bypass on
 the datasheet's start-up clock (4 us period) until ready, and any access at
-5 MHz after it: rst_n rises with cal_bypass high and a fixed code, so the checkerboard that
-.ic sets in every cell is kept. A symmetric cell has a DC solution with both
+5 MHz after it: rst_n rises with cal_bypass high and a fixed code, so the
+checkerboard that .ic sets in every cell is kept. A symmetric cell has a DC solution with both
 nodes at the trip point, so every storage node is set and then checked to lie
 within 50 mV of its rail once the transient has settled. The transient starts
 from these initial conditions (uic): the operating point of the whole macro

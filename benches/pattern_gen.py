@@ -9,14 +9,15 @@ committed beside this script and carries a generated banner.
 
 Calibration runs at the datasheet's start-up clock (4 us period) and the user
 accesses at 5 MHz, so the code found with 2 us of precharge between reads must
-also read with the 100 ns of the user clock. rst_n is held low across two clk edges, because
-the controller's flops are reset asynchronously and its reset must meet a
-clock edge in a zero-delay simulation too. The controller raises ready on the
-111th clk edge after rst_n rises (two synchroniser edges, the start, 17 write
-steps, four probes and the verifying read of 18 steps each, and the done step). The
-scoreboard counts the verifying read, the checkerboard at the calibrated code, and
-the split is measured in it too. The user accesses
-run with the address and data one setup time ahead of each edge.
+also read with the 100 ns of the user clock. rst_n is held low across two clk
+edges, because the controller's flops are reset asynchronously and its reset
+must meet a clock edge in a zero-delay simulation too. The controller raises
+ready on the 111th clk edge after rst_n rises (two synchroniser edges, the
+start, 17 write steps, four probes and the verifying read of 18 steps each,
+and the done step). The scoreboard counts the verifying read, the
+checkerboard at the calibrated code, and the split is measured in it too.
+The user accesses run with the address and data one setup time ahead of
+each edge.
 """
 
 from dataclasses import dataclass

@@ -479,3 +479,15 @@ The calibration start (startup_calibration) took 108.6 CPU minutes at
 tt_27C_0v80, 113.1 at ss_0C_0v80 and 85.4 at sf_0C_0v80 (``time``), and the
 bypass start on the present netlist 21.0 CPU minutes at sf_0C_0v80 and 10.9
 at fs_70C_0v80, with four or five simulations at once.
+
+``bash .ci/run`` on a clean clone of f63602b, empty HOME, five simulations
+at once, with no other simulation on the machine, took 110.1 minutes of
+wall time (6607 s of ``make test``) and 495.1 minutes of user CPU time,
+inside CI's 120 minutes by about 10. Its verdicts were SIGNOFF OPEN for
+sunretainsram (19 of 22 items; bitline_split 34.1 mV at ss_0C_0v80,
+model_split 19.43 % and standby_leakage_fs 1.741 uA failed, all on the
+pending list) and SIGNOFF PASS for sram8t_cell. ngspice analysis times:
+pattern 42.5 (ff), 45.9 (fs), 47.7 (tt), 49.9 (sf) and 52.5 minutes (ss),
+mismatch samples 44.2 and 43.9, 0.7 V 41.1, full array 58.0 (started about
+52 minutes in), supply 34.0, standby 3.3 and 3.4. The budget of 160 CPU
+minutes and the 30-minute bound are still not met.

@@ -240,12 +240,11 @@ extracted bitcell.
    * - F9
      - CI took 265 CPU minutes.
      - blocks landing
-     - Calibration at 5 MHz, trtol 3, reltol 1e-3 with device bypass in
-       the pattern and full-array benches (a looser reltol moves the
-       split), the verifying read scored, a 146-cycle full array and the
-       own block rows outside CI: 107.5 minutes, 483 CPU minutes, budget
-       not met.
-     - the CPU record of the CI run (sections 1, 6 and 9)
+     - trtol 3, reltol 1e-3 with device bypass in the pattern and
+       full-array benches (a looser reltol moves the split), the verifying
+       read scored, a 146-cycle full array and the own block rows outside
+       CI: 110.1 minutes, 495 CPU minutes, budget not met.
+     - the CPU record of the CI run (sections 1, 6, 9 and 10)
    * - F10
      - The 0.42/0.15 read device spread the split over a decade.
      - blocks bitline_split with mismatch

@@ -36,7 +36,7 @@ The macro reads on the kit's low-threshold periphery. Its controller starts on a
 clock, and the user port runs at 5 MHz after ready. In the last whole sign-off run every locked row
 is met except those listed here:
 
-- bitline_split is not met: 35.3 mV at ss_0C_0v80 against 40 mV, from the transistor column
+- bitline_split is not met: 34.1 mV at ss_0C_0v80 against 40 mV, from the transistor column
   in rows of load cells (pending list).
 - model_split is not met: the read model's split at code 1 lies 19.4 % below the transistors' at
   tt_27C_0v80 (51.9 against 64.4 mV, model bench, one `signoff sim` run; model note).
@@ -48,9 +48,8 @@ calibration start on the kit-cell controller has not yet been run to the end on 
 controller netlist.
 
 The table gives every row of the specification with the figure of the last whole sign-off run
-(`bash .ci/run` on a clean clone of 72619a9, with the controller netlist before the falling-edge
-flops were left out and calibration at 5 MHz; it took 107.5 minutes of CI's 120, CPU record
-section 9). Rows that are not met, or not built,
+(`bash .ci/run` on a clean clone of f63602b, with the present controller netlist and calibration
+on the 250 kHz start-up clock; CPU record, section 10). Rows that are not met, or not built,
 stand in `signoff/pending` with their reason. In that run every bitcell is the netlist extracted
 from the drawn cell, the array lines carry the extracted capacitance of the cell or of its load,
 and the periphery is the schematic, so signoff reports the macro's rows as met or missed on the
@@ -62,21 +61,21 @@ schematic.
 | read_snm, mean - 3 sigma | >= 150 mV | 249.7 mV, extracted cell | sf_0C_0v80, 30 samples | cell_margins | met |
 | write_margin, mean - 3 sigma | >= 120 mV | 136.9 mV, extracted cell | fs_70C_0v80, 30 samples | cell_margins | met |
 | pattern_errors | 0 | 0 at every corner (code 1; code 3 at sf_0C_0v80); at sf_0C_0v80 consecutive writes fail when we, din, ce and the address change between the setup and hold windows (a word lost, or written with the previous word's data), which the pattern's stimulus does not do | all five | pattern | met |
-| pattern_mismatch | 0 | 0 in both samples (code 1; least splits 30.4 and 24.6 mV) | tt_27C_0v80, 2 samples | pattern | met |
-| bitline_split | >= 40 mV | 35.2 (ss), 49.1 (tt), 54.4 (sf, code 3), 69.9 (ff), 72.4 mV (fs); with device bypass, 0 to 1.2 mV below the run of 27ceb52 | all five | pattern | not met |
+| pattern_mismatch | 0 | 0 in both samples (code 1; least splits 26.8 and 24.6 mV) | tt_27C_0v80, 2 samples | pattern | met |
+| bitline_split | >= 40 mV | 34.1 (ss), 43.8 (tt), 54.4 (sf, code 3), 71.9 (ff), 66.6 mV (fs); at ss, tt and fs from the first user read after the start-up clock | all five | pattern | not met |
 | read_access | <= 60 ns | 58.8 ns (16.9 ns setup at the pins), dout load one sky130_fd_sc_hd__buf_2 input a pin and no wire (the pattern run leaves out the controller's own input on dout) | ss_0C_0v80 | pattern | met |
 | full_array_errors | 0 | 0, code 1 | tt_27C_0v80 | full_array | met |
 | standby_leakage | <= 1.5 uA | 1.081 uA | ff_70C_0v80 | standby | met |
 | supply_current | <= 8 uA | 7.742 uA | tt_27C_0v80 | supply | met |
 | model_split | <= 15 % | 19.4 %: model 51.9 mV from block runs, transistors 64.4 mV (schematic periphery, extracted cell) at code 1 | tt_27C_0v80 | model | not met |
-| low_supply (stretch) | 0 | 0 wrong bits, code 1 | tt_27C_0v80, 0.7 V | pattern | met, printed only |
+| low_supply (stretch) | 0 | 0 wrong bits, code 1 (least split 23.7 mV) | tt_27C_0v80, 0.7 V | pattern | met, printed only |
 | controller_bench | 0 | 0 failures, RTL in Icarus | run once, no corner | controller_bench | met |
 | controller_reset | 0 | 0 unknown outputs, RTL in Icarus | run once, no corner | controller_reset | met |
 | flow_violations | 0 | 0 | flow's own slow and fast corners | flow | met |
-| flow_setup_slow | >= 0 ns | 42.446 ns | ss_n40C_1v28 Liberty | flow | met |
-| flow_setup_fast | >= 0 ns | 57.583 ns | ff_n40C_1v95 Liberty | flow | met |
-| flow_hold_slow | >= 0 ns | 1.941 ns | ss_n40C_1v28 Liberty | flow | met |
-| flow_hold_fast | >= 0 ns | 0.111 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_setup_slow | >= 0 ns | 43.459 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_setup_fast | >= 0 ns | 57.679 ns | ff_n40C_1v95 Liberty | flow | met |
+| flow_hold_slow | >= 0 ns | 1.857 ns | ss_n40C_1v28 Liberty | flow | met |
+| flow_hold_fast | >= 0 ns | 0.101 ns | ff_n40C_1v95 Liberty | flow | met |
 
 The project's own rows are listed below. cell_restore, the column_read rows and
 standby_leakage_fs come from the same run. The others come from the closing run of d9654c4, before
