@@ -23,8 +23,8 @@ opt_merge
 # pins by their clkbuf_sink attribute, which the Liberty cells lack, so the
 # flops' cells are read back and marked first. The inverted gated clock is
 # the output of the one inverter whose input is gclk, so its buffer goes in
-# before abc maps that inverter; the reset's goes in after abc, once the
-# inverter pairs that dfflibmap put on the reset pins are gone.
+# before abc maps that inverter. The reset's goes in after abc, as before:
+# a run with it before abc left run_n without a buffer (not traced).
 read_liberty -lib $liberty
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK =sky130_fd_sc_hd__df*/w:CLK_N \
     =sky130_fd_sc_hd__df*/w:RESET_B =sky130_fd_sc_hd__df*/w:SET_B

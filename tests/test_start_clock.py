@@ -6,14 +6,15 @@ from pathlib import Path
 
 import pytest
 
+from pattern_gen import READY_EDGE as CALIBRATION
+from pattern_gen import USER_PERIOD
 from stimulus import START_PERIOD
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
-USER_PERIOD = 200e-9
 
-# Edges after the reset release that the controller needs for ready, as the
-# datasheet gives them: calibration on the 111th, the bypass on the fourth.
-CALIBRATION = 111
+# Edges after the reset release that the controller needs for ready:
+# calibration on the 111th (the pattern bench's READY_EDGE), the bypass on
+# the fourth, as the datasheet gives it.
 BYPASS = 4
 
 STARTS = {
